@@ -1,0 +1,187 @@
+sense amplifier offset, trim search on the data-line split over a whole frame
+.param split=0 azhold=0 vcm=1.2
+.param s=8.8n edge=80p ph=1.4n twl=1.6n tsae=3.4n cramp=85f
+
+* supply and bias
+vdd vdd 0 {vdd}
+xbias vdd vbias vdd 0 bias
+cvbias vbias 0 70f
+
+* amplifier under test, q into the next stage
+xdut dl dlb iso az_n sae vbias q vdd 0 sense_amp
+cplate_p xdut.plate_p 0 3f
+cplate_n xdut.plate_n 0 3f
+cq q 0 20f
+
+* column model: four bitline pairs, precharge, mux and write driver
+xpre0 bl0 blb0 pre_n vdd precharge
+xpre1 bl1 blb1 pre_n vdd precharge
+xpre2 bl2 blb2 pre_n vdd precharge
+xpre3 bl3 blb3 pre_n vdd precharge
+cbl0 bl0 0 40f
+cblb0 blb0 0 40f
+cbl1 bl1 0 40f
+cblb1 blb1 0 40f
+cbl2 bl2 0 40f
+cblb2 blb2 0 40f
+cbl3 bl3 0 40f
+cblb3 blb3 0 40f
+xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 0 0 sel_n0 sel_n1 vdd vdd dl dlb vdd 0 column_mux
+xwd dl dlb vdd wde vdd 0 write_driver
+cdl dl 0 30f
+cdlb dlb 0 30f
+
+* read current of column 0, a ramp on one line from the word line to sense enable
+icell bl0 0 pwl(0 0 {s+twl} 0 {s+twl+edge} {max(-split,0)*cramp/(tsae-twl)} {s+tsae} {max(-split,0)*cramp/(tsae-twl)} {s+tsae+edge} 0)
+icellb blb0 0 pwl(0 0 {s+twl} 0 {s+twl+edge} {max(split,0)*cramp/(tsae-twl)} {s+tsae} {max(split,0)*cramp/(tsae-twl)} {s+tsae+edge} 0)
+
+* phases: write a 1 to column 1 in the frame before s, then read column 0
+* the auto-zero of the frame before the write closes at 0.2 ns
+vaz az_s 0 pwl(0 {vdd} 0.2n {vdd} {0.2n+edge} {azhold*vdd} {s+ph} {azhold*vdd} {s+ph+edge} {vdd})
+vpre pre_s 0 pwl(0 0 {s-8n+ph} 0 {s-8n+ph+edge} {vdd} {s-4n+ph} {vdd} {s-4n+ph+edge} 0 {s+ph} 0 {s+ph+edge} {vdd})
+vwde wde_s 0 pwl(0 0 {s-8n+ph} 0 {s-8n+ph+edge} {vdd} {s-4n+ph} {vdd} {s-4n+ph+edge} 0)
+viso iso_s 0 pwl(0 0 {s-8n+ph} 0 {s-8n+ph+edge} {vdd} {s-2n+ph} {vdd} {s-2n+ph+edge} 0)
+vsel0 sel0_s 0 pwl(0 0 {s+ph} 0 {s+ph+edge} {vdd})
+vsel1 sel1_s 0 pwl(0 {vdd} {s+ph} {vdd} {s+ph+edge} 0)
+vsae sae_s 0 pwl(0 0 {s+tsae} 0 {s+tsae+edge} {vdd})
+esel_n0 sel_n0_s 0 vdd sel0_s 1
+esel_n1 sel_n1_s 0 vdd sel1_s 1
+raz az_s az_n 1k
+rpre pre_s pre_n 1k
+rwde wde_s wde 1k
+riso iso_s iso 1k
+rsel0 sel0_s sel0 1k
+rsel1 sel1_s sel1 1k
+rsel_n0 sel_n0_s sel_n0 1k
+rsel_n1 sel_n1_s sel_n1 1k
+rsae sae_s sae 1k
+
+* threshold replicas, read from a slow gate ramp
+xrep_sa rep_nd rep_ng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vrep_nd rep_nd 0 0.05
+vrep_ng rep_ng 0 pwl(0 0 13n {vdd})
+xrep_sw rep_pd rep_pg rep_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vrep_ps rep_ps 0 {vcm}
+vrep_pd rep_ps rep_pd 0.05
+erep_pg rep_pg rep_ps rep_ng 0 -1
+
+* latches start in their idle states
+.ic v(xdut.s_a)={vdd} v(xdut.s_b)={vdd} v(xdut.q_int)=0 v(xdut.q_b)={vdd} v(xdut.tail_off)=0 v(xdut.tail_en)={vdd}
+.ic v(xdut.in_p)={vcm} v(xdut.in_n)={vcm}
+
+.control
+set num_threads=1
+set fails = 0
+
+* auto-zero point and headroom, from a frame with no split
+tran 50p 13.2n
+meas tran vin_p find v(xdut.in_p) at=10.15n > /dev/null
+meas tran vin_n find v(xdut.in_n) at=10.15n > /dev/null
+meas tran vtail find v(xdut.tail) at=10.15n > /dev/null
+meas tran vfoot find v(xdut.foot) at=10.15n > /dev/null
+meas tran vgate find v(xdut.gate_az) at=10.15n > /dev/null
+let supplyv = v(vdd)[0]
+let vazv = (vin_p + vin_n)/2
+let vdsv = vtail - vfoot
+set supply = "$&supplyv"
+set vaz = "$&vazv"
+set tail_vds = "$&vdsv"
+set vgate = "$&vgate"
+alterparam vcm = $vaz
+
+* search with auto-zero; an end that never moved means no flip inside the range
+set lo = -0.04
+set hi = 0.04
+repeat 11
+  let m = ($lo + $hi)/2
+  set mid = "$&m"
+  alterparam split = $mid
+  reset
+  tran 50p 13.2n
+  meas tran qv find v(q) at=13.1n > /dev/null
+  if qv > $supply/2
+    set hi = "$mid"
+  else
+    set lo = "$mid"
+  end
+end
+if $lo = -0.04
+  set fails = 1
+end
+if $hi = 0.04
+  set fails = 1
+end
+let m = ($lo + $hi)/2
+set mid = "$&m"
+alterparam split = $mid
+reset
+tran 50p 13.2n
+let dsplit = v(dl) - v(dlb)
+meas tran offsetv find dsplit at=12.2n > /dev/null
+set offset = "$&offsetv"
+
+* thresholds by maximum-gm extrapolation at 50 mV drain bias
+let gmn = deriv(-i(vrep_nd))*13e-9/$supply
+meas tran tn max_at gmn from=0.5n to=12.5n > /dev/null
+meas tran gmnv find gmn at=tn > /dev/null
+meas tran vgn find v(rep_ng) at=tn > /dev/null
+meas tran idn find i(vrep_nd) at=tn > /dev/null
+let vth_sa = vgn + idn/gmnv - 0.025
+let gmp = deriv(-i(vrep_ps))*13e-9/$supply
+meas tran tp max_at gmp from=0.5n to=12.5n > /dev/null
+meas tran gmpv find gmp at=tp > /dev/null
+meas tran vsgp find v(rep_ng) at=tp > /dev/null
+let idpv = -i(vrep_ps)
+meas tran idp find idpv at=tp > /dev/null
+let vth_sw = vsgp - idp/gmpv - 0.025
+set vth_sa = "$&vth_sa"
+set vth_sw = "$&vth_sw"
+
+* search with auto-zero held open, inputs reset to the auto-zero point
+alterparam azhold = 1
+set lo = -0.08
+set hi = 0.08
+repeat 10
+  let m = ($lo + $hi)/2
+  set mid = "$&m"
+  alterparam split = $mid
+  reset
+  tran 50p 13.2n
+  meas tran qv find v(q) at=13.1n > /dev/null
+  if qv > $supply/2
+    set hi = "$mid"
+  else
+    set lo = "$mid"
+  end
+end
+if $lo = -0.08
+  set fails = 1
+end
+if $hi = 0.08
+  set fails = 1
+end
+let m = ($lo + $hi)/2
+set mid = "$&m"
+alterparam split = $mid
+reset
+tran 50p 13.2n
+let dsplit = v(dl) - v(dlb)
+meas tran rawv find dsplit at=12.2n > /dev/null
+set raw = "$&rawv"
+
+if $fails = 0
+  let offset_mv = $offset*1000
+  let raw_offset_mv = $raw*1000
+  let tail_vds_mv = $tail_vds*1000
+  let sa_overdrive_mv = ($vaz - $vth_sa)*1000
+  let az_switch_overdrive_mv = ($vaz - $vgate - $vth_sw)*1000
+  echo "offset_mv = $&offset_mv"
+  echo "raw_offset_mv = $&raw_offset_mv"
+  echo "tail_vds_mv = $&tail_vds_mv"
+  echo "sa_overdrive_mv = $&sa_overdrive_mv"
+  echo "az_switch_overdrive_mv = $&az_switch_overdrive_mv"
+else
+  echo "trim search did not bracket the flip"
+end
+.endc
+.end

@@ -1,0 +1,69 @@
+* row decoder with word-line drivers
+
+* address inverter
+.subckt row_decoder_inverter in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for equal edges
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives two nand inputs
+.ends row_decoder_inverter
+
+* predecoder nand, active low
+.subckt row_decoder_nand2 a b out vdd vss
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four nor inputs
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four nor inputs
+xna out a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair at twice the inverter
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair at twice the inverter
+.ends row_decoder_nand2
+
+* row nor and word-line driver
+* enable_n sits next to the output in the pmos stack because it switches last.
+.subckt row_decoder_row low_n high_n enable_n wl vdd vss
+xplow stack1 low_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ three in series
+xphigh stack2 high_n stack1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ three in series
+xpenable select enable_n stack2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ three in series
+xnlow select low_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, in parallel
+xnhigh select high_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, in parallel
+xnenable select enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, in parallel
+xpbuffer wl_n select vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of four into the driver
+xnbuffer wl_n select vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fanout of four into the driver
+xpdriver wl wl_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 pass gates and 20 fF of wire in 0.25 ns at ss_cold
+xndriver wl wl_n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast word-line fall ends the read
+.ends row_decoder_row
+
+.subckt row_decoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
+
+* input inverters
+xinvert_a0 a0 a0_n vdd vss row_decoder_inverter
+xinvert_a1 a1 a1_n vdd vss row_decoder_inverter
+xinvert_a2 a2 a2_n vdd vss row_decoder_inverter
+xinvert_a3 a3 a3_n vdd vss row_decoder_inverter
+xpenable wl_en_n wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 16 nor inputs
+xnenable wl_en_n wl_en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 16 nor inputs
+
+* predecoders
+xpredecode_low0 a0_n a1_n low0_n vdd vss row_decoder_nand2
+xpredecode_low1 a0 a1_n low1_n vdd vss row_decoder_nand2
+xpredecode_low2 a0_n a1 low2_n vdd vss row_decoder_nand2
+xpredecode_low3 a0 a1 low3_n vdd vss row_decoder_nand2
+xpredecode_high0 a2_n a3_n high0_n vdd vss row_decoder_nand2
+xpredecode_high1 a2 a3_n high1_n vdd vss row_decoder_nand2
+xpredecode_high2 a2_n a3 high2_n vdd vss row_decoder_nand2
+xpredecode_high3 a2 a3 high3_n vdd vss row_decoder_nand2
+
+* rows
+xrow0 low0_n high0_n wl_en_n wl0 vdd vss row_decoder_row
+xrow1 low1_n high0_n wl_en_n wl1 vdd vss row_decoder_row
+xrow2 low2_n high0_n wl_en_n wl2 vdd vss row_decoder_row
+xrow3 low3_n high0_n wl_en_n wl3 vdd vss row_decoder_row
+xrow4 low0_n high1_n wl_en_n wl4 vdd vss row_decoder_row
+xrow5 low1_n high1_n wl_en_n wl5 vdd vss row_decoder_row
+xrow6 low2_n high1_n wl_en_n wl6 vdd vss row_decoder_row
+xrow7 low3_n high1_n wl_en_n wl7 vdd vss row_decoder_row
+xrow8 low0_n high2_n wl_en_n wl8 vdd vss row_decoder_row
+xrow9 low1_n high2_n wl_en_n wl9 vdd vss row_decoder_row
+xrow10 low2_n high2_n wl_en_n wl10 vdd vss row_decoder_row
+xrow11 low3_n high2_n wl_en_n wl11 vdd vss row_decoder_row
+xrow12 low0_n high3_n wl_en_n wl12 vdd vss row_decoder_row
+xrow13 low1_n high3_n wl_en_n wl13 vdd vss row_decoder_row
+xrow14 low2_n high3_n wl_en_n wl14 vdd vss row_decoder_row
+xrow15 low3_n high3_n wl_en_n wl15 vdd vss row_decoder_row
+.ends row_decoder

@@ -1,0 +1,17 @@
+Retention step finder missed real flips
+=======================================
+
+The first step finder in the retention measurement accepted a fall of the held
+bitline current only when it exceeded a quarter of the largest current in the
+file. That largest current came from the precharge settling before the ramp, and
+a flip on the 1 us ramp at ss_cold happens near 0.1 V of cell supply, where the
+current before the step is only 10 to 30 uA. The post script then exited with "no
+step down in the bitline current" (signoff sim cell_srrv at fs_hot, and at
+ss_cold with --samples 5, where 3 of 5 runs gave no value), which also voided
+the slow-ramp figure of those runs.
+
+The search now starts where the cell supply leaves its full value, so the
+precharge settling is not part of the scale, and a flip must lose more than half
+of the current within 20 mV of supply and at least 2 % of the largest ramp
+current. A rise of the current is still never taken as a flip. Every run at the
+five corners and all ten mismatch runs at tt and ss_cold then gave both figures.

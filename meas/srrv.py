@@ -1,0 +1,79 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+RAMPS = (("slow", "srrv_slow.txt"), ("fast", "srrv_fast.txt"))
+WINDOW_V = 0.02
+MIN_FALL = 0.5
+MIN_SHARE = 0.02
+RAMP_START = 0.01
+
+
+class RetentionError(Exception):
+    pass
+
+
+def read_ramp(path):
+    # columns: time, cell supply, time, held bitline current
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except OSError as error:
+        raise RetentionError(f"cannot read {path}: {error}") from error
+    except ValueError as error:
+        raise RetentionError(f"unparsed line in {path}: {error}") from error
+    if data.shape[1] != 4 or data.shape[0] < 50:
+        raise RetentionError(f"{path}: expected at least 50 rows of 4 columns, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise RetentionError(f"{path}: non-finite value")
+    return data[:, 1], data[:, 3]
+
+
+def find_flip(supply, current, window=WINDOW_V):
+    """Cell supply at the step down of the held bitline current, in volts."""
+    supply = np.asarray(supply, float)
+    current = np.asarray(current, float)
+
+    # keep the falling part of the ramp, after the settling at full supply
+    top = supply.max()
+    start = int(np.nonzero(supply >= top * (1 - RAMP_START))[0][-1])
+    supply, current = supply[start:], current[start:]
+    if supply.size < 10 or supply[0] - supply.min() < 10 * window:
+        raise RetentionError("the cell supply does not ramp down")
+    lowest = np.minimum.accumulate(supply)
+
+    # fall of the current across each window of supply; a rise is never a flip
+    end = np.searchsorted(-lowest, -(lowest - window), side="left")
+    end = np.minimum(end, supply.size - 1)
+    fall = current - current[end]
+    best = int(np.argmax(fall))
+    if fall[best] <= MIN_FALL * max(current[best], 0) or fall[best] <= MIN_SHARE * np.max(np.abs(current)):
+        raise RetentionError("no step down in the bitline current")
+
+    # flip at the first crossing of the step's midpoint
+    middle = current[best] - fall[best] / 2
+    crossing = best + int(np.argmax(current[best:end[best] + 1] < middle))
+    before, after = crossing - 1, crossing
+    share = (current[before] - middle) / (current[before] - current[after])
+    return supply[before] + share * (supply[after] - supply[before])
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m meas.srrv RUN_FOLDER", file=sys.stderr)
+        return 2
+    figures = []
+    try:
+        for name, file_name in RAMPS:
+            supply, current = read_ramp(Path(argv[1]) / file_name)
+            figures.append((name, supply.max() - find_flip(supply, current)))
+    except RetentionError as error:
+        print(f"srrv: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"srrv_{name}_v = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

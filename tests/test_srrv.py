@@ -1,0 +1,74 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from meas import srrv
+
+SUPPLY = 1.8
+
+
+def ramp(steps, points=4000, width=0.0):
+    """Cell supply falling from SUPPLY to 0 and a current with steps (voltage, new level)."""
+    time = np.linspace(0, 100e-6, points)
+    supply = SUPPLY * (1 - time / time[-1])
+    current = 60e-6 * supply / SUPPLY + 5e-6
+    for voltage, level in steps:
+        share = np.clip((voltage - supply) / width + 0.5, 0, 1) if width else (supply < voltage).astype(float)
+        current = current + share * (level - current)
+    return time, supply, current
+
+
+def write(path, time, supply, current):
+    np.savetxt(path, np.column_stack([time, supply, time, current]))
+
+
+def test_step_down_at_known_supply():
+    _, supply, current = ramp([(1.04, 0.3e-6)])
+    assert srrv.find_flip(supply, current) == pytest.approx(1.04, abs=2e-3)
+
+
+def test_gradual_flip_found_at_its_middle():
+    _, supply, current = ramp([(0.67, 0.5e-6)], width=4e-3)
+    assert srrv.find_flip(supply, current) == pytest.approx(0.67, abs=2e-3)
+
+
+def test_step_up_is_not_a_flip():
+    _, supply, current = ramp([(1.04, 120e-6)])
+    with pytest.raises(srrv.RetentionError):
+        srrv.find_flip(supply, current)
+
+
+def test_step_down_wins_over_step_up():
+    for steps in ([(1.2, 120e-6), (0.9, 0.3e-6)], [(1.2, 0.3e-6), (0.9, 120e-6)]):
+        _, supply, current = ramp(steps)
+        expected = [voltage for voltage, level in steps if level < 1e-6][0]
+        assert srrv.find_flip(supply, current) == pytest.approx(expected, abs=2e-3)
+
+
+def test_smooth_current_has_no_flip():
+    _, supply, current = ramp([])
+    with pytest.raises(srrv.RetentionError):
+        srrv.find_flip(supply, current)
+
+
+def test_run_folder(tmp_path, capsys):
+    write(tmp_path / "srrv_slow.txt", *ramp([(1.04, 0.3e-6)]))
+    write(tmp_path / "srrv_fast.txt", *ramp([(0.7, 0.3e-6)]))
+    assert srrv.main(["srrv", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["srrv_slow_v"]) == pytest.approx(SUPPLY - 1.04, abs=2e-3)
+    assert float(figures["srrv_fast_v"]) == pytest.approx(SUPPLY - 0.7, abs=2e-3)
+
+
+def test_missing_ramp_fails_without_figure(tmp_path, capsys):
+    write(tmp_path / "srrv_slow.txt", *ramp([(1.04, 0.3e-6)]))
+    assert srrv.main(["srrv", str(tmp_path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_garbled_ramp_fails_without_figure(tmp_path, capsys):
+    write(tmp_path / "srrv_slow.txt", *ramp([(1.04, 0.3e-6)]))
+    shutil.copy("tests/cases/srrv_garbled.txt", tmp_path / "srrv_fast.txt")
+    assert srrv.main(["srrv", str(tmp_path)]) != 0
+    assert "=" not in capsys.readouterr().out
