@@ -52,9 +52,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(vdd_core) i(vcore)
-* a 50 ps print step keeps the largest time step near the edges' own scale
-tran 50p $&stop_time
+* XSPICE drops trtol to 1 once A devices are present, and at that setting this
+* deck rejected 955 of 6099 time points in its first 120 ns. The default trtol
+* and a relaxed reltol halved its run time, and the logic's 100 ps edges still
+* set their own breakpoints.
+set xtrtol=7
+option reltol=3e-3
+tran 100p $&stop_time
 wrdata macro_pattern.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(vdd_core) i(vcore)
-rusage totcputime
+rusage time
 .endc
 .end

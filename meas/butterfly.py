@@ -2,6 +2,8 @@ import sys
 
 import numpy as np
 
+from meas.waves import read_matrix
+
 
 class ButterflyError(Exception):
     pass
@@ -9,16 +11,7 @@ class ButterflyError(Exception):
 
 def read_curves(path):
     # columns: forced q, qb, forced qb, q
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except OSError as error:
-        raise ButterflyError(f"cannot read {path}: {error}") from error
-    except ValueError as error:
-        raise ButterflyError(f"unparsed line in {path}: {error}") from error
-    if data.shape[1] != 4 or data.shape[0] < 10:
-        raise ButterflyError(f"{path}: expected at least 10 rows of 4 columns, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ButterflyError(f"{path}: non-finite value")
+    data = read_matrix(path, 4, 10, ButterflyError)
     return data[:, 0], data[:, 1], data[:, 3], data[:, 2]
 
 

@@ -4,6 +4,7 @@ Usage: python3 -m meas.macro RUN_FOLDER [OPS_CSV]
 """
 
 import csv
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -59,6 +60,17 @@ def read_operations(path):
     if not any(op.kind == "read" for op in operations):
         raise WaveError(f"{path}: no read")
     return operations
+
+
+def analysis_seconds(log_path):
+    """ngspice's own count of the transient's CPU time, from the run log."""
+    log_path = Path(log_path)
+    if not log_path.is_file():
+        raise WaveError(f"{log_path}: no such file")
+    found = re.findall(r"Total analysis time \(seconds\) = ([-+.\deE]+)", log_path.read_text())
+    if len(found) != 1:
+        raise WaveError(f"{log_path}: {len(found)} analysis time lines")
+    return float(found[0])
 
 
 def measure(table, operations):
@@ -124,6 +136,7 @@ def main(argv):
     ops_path = Path(argv[2]) if len(argv) == 3 else Path(__file__).resolve().parent.parent / "benches" / "macro_pattern_ops.csv"
     try:
         result = measure(read_table(run / "macro_pattern.txt"), read_operations(ops_path))
+        cpu = analysis_seconds(run / "run.log")
     except WaveError as error:
         print(f"meas.macro: {error}", file=sys.stderr)
         return 1
@@ -136,6 +149,7 @@ def main(argv):
         print("meas.macro: no output edge in any read", file=sys.stderr)
     print(f"energy_pj = {result.energy_pj:.4f}")
     print(f"reads = {result.reads}")
+    print(f"cpu_minutes = {cpu / 60:.1f}")
     return 0 if np.isfinite(result.access_ns) else 1
 
 

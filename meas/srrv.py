@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from meas.waves import read_matrix
+
 RAMPS = (("slow", "srrv_slow.txt"), ("fast", "srrv_fast.txt"))
 WINDOW_V = 0.02
 MIN_FALL = 0.5
@@ -16,16 +18,7 @@ class RetentionError(Exception):
 
 def read_ramp(path):
     # columns: time, cell supply, time, held bitline current
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except OSError as error:
-        raise RetentionError(f"cannot read {path}: {error}") from error
-    except ValueError as error:
-        raise RetentionError(f"unparsed line in {path}: {error}") from error
-    if data.shape[1] != 4 or data.shape[0] < 50:
-        raise RetentionError(f"{path}: expected at least 50 rows of 4 columns, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise RetentionError(f"{path}: non-finite value")
+    data = read_matrix(path, 4, 50, RetentionError)
     return data[:, 1], data[:, 3]
 
 

@@ -9,6 +9,21 @@ class WaveError(ValueError):
     pass
 
 
+def read_matrix(path, columns, min_rows, error=WaveError):
+    """A plain wrdata file of numbers, checked for its shape, raising error on any fault."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except OSError as cause:
+        raise error(f"cannot read {path}: {cause}") from cause
+    except ValueError as cause:
+        raise error(f"unparsed line in {path}: {cause}") from cause
+    if data.shape[1] != columns or data.shape[0] < min_rows:
+        raise error(f"{path}: expected at least {min_rows} rows of {columns} columns, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise error(f"{path}: non-finite value")
+    return data
+
+
 def read_table(path):
     """A wrdata table written with wr_singlescale and wr_vecnames, as a dict of arrays."""
     path = Path(path)

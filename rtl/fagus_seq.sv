@@ -1,5 +1,5 @@
 module fagus_seq #(
-    parameter int WAKE_FRAMES = 2
+    parameter int WAKE_FRAMES = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,

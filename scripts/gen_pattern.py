@@ -12,8 +12,12 @@ PERIOD_NS = 2.0
 FIRST_EDGE_NS = 1.0
 EDGE_NS = 0.1
 RESET_RELEASE_NS = 4.0
-# sampling edge of the first request, counted in clock edges from the first one
-FIRST_SAMPLE_EDGE = 12
+# The first edge that sees RST_N high is edge 2 (5 ns). Counting that one as
+# the first, the sequencer samples its first request at edge 3 + 4 * 6 of the
+# count, after its reset synchroniser and six wake frames.
+RESET_EDGE = 2
+WAKE_FRAMES = 6
+FIRST_SAMPLE_EDGE = RESET_EDGE + (3 + 4 * WAKE_FRAMES) - 1
 FRAME_EDGES = 4
 # the host sets up a request this long before its edge and holds it this long after
 SETUP_NS = 1.5

@@ -92,3 +92,11 @@ def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
         read_operations("tests/cases/macro_garbled.txt")
     assert macro.main(["macro", str(tmp_path)]) == 1
     assert "bits_correct" not in capsys.readouterr().out
+
+
+def test_analysis_time_from_the_run_log(tmp_path):
+    assert macro.analysis_seconds("tests/cases/macro_run.log") == pytest.approx(754.5)
+    with pytest.raises(WaveError):
+        macro.analysis_seconds(tmp_path / "run.log")
+    with pytest.raises(WaveError):
+        macro.analysis_seconds("tests/cases/macro_garbled.txt")

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading the specification and the plan and working concrete cases through them. Nothing was simulated in either review. The table keeps each case that held, its severity, the fix, and the run that covers it. Where the covering run belongs to a part that is not built yet, the part is named and the case stands on the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold a PMOS diode load, the NMOS pair and the tail do not fit in 1.62 V, so the pair leaves strong inversion and the StrongARM sees a common mode near 0.7 V.
+     - serious
+     - Poly load resistors ratioed to the bias reference put the auto-zero point near 1.2 V at every corner. The auto-zero switches are PMOS.
+     - sa_offset at every corner, which prints tail_vds_mv, sa_overdrive_mv and az_switch_overdrive_mv
+   * - R2
+     - A write drives a data line to 0 V while auto-zero is closed, precharge then kicks the preamplifier input by about 1.35 V, and a read of the same value right after the write fails.
+     - serious
+     - A PMOS isolation pair with plate holders cuts the caps off during writes, and auto-zero closes one period after precharge restarts.
+     - sa_offset and slice_read, whose measured read follows a full-swing write of the same bit, and macro_pattern, whose second pass reads after writes
+   * - R3
+     - The preamplifier gain at sense enable was taken at DC. For the read's ramp over 1.6 ns it is 2 to 4, so the offset reaches 4 to 14 mV.
+     - serious
+     - The budget divides the latch and preamplifier output offsets by the ramp gain A_sae, with gm / Cout of 20 uS/fF or more.
+     - sa_offset, which applies the split as a ramp from the word-line time to sense enable
+   * - R4
+     - Half-period sequencer paths give about -0.2 ns of setup slack at ss_n40C_1v60, and a bare flip-flop delay understated the access path.
+     - serious
+     - Every sequencer register is on the rising edge. The phase drivers order the events of one edge, and d_cosim delays every sequencer output by 1.4 ns at every corner.
+     - macro_pattern access_ns at every corner; the slack rows come with the sequencer flow
+   * - R5
+     - A free-running sequencer of about 20 flip-flops costs about 3.5 pJ per read, and the read energy row can be read with either scope.
+     - moderate
+     - energy_pj counts the macro's transistors on their own supply. The sequencer's energy is printed apart once its routed netlist is simulated.
+     - macro_pattern energy_pj at tt; seq_energy_pj comes with the routed sequencer
+   * - R6
+     - Holding both bitlines in the retention bench feeds the 1 node through its pass gate and moves Vflip down, so a failing cell passes.
+     - serious
+     - Only the bitline of the node that stores 0 is held with the word line. The other bitline is precharged and then left on its column load.
+     - cell_srrv
+   * - R7
+     - Kind models has no DRC, LVS or extraction, so a layout fault in that configuration cannot run, and the planned cell-ratio fault may not be caught.
+     - moderate
+     - A configuration of kind analog holds the drawn slice and the layout fault. The cell fault exchanges the pull-down and pass-gate sizes.
+     - comes with the drawn sense slice and the planted faults
+   * - R8
+     - In address order a checkerboard repeats the same word at row boundaries, so a read with no output edge cannot be timed and a StrongARM that never fires still scores.
+     - serious
+     - Serpentine addresses, so every read of the march changes every bit of Q, and each read's edge must fall inside its own frame.
+     - macro_pattern
+   * - R9
+     - A whole-macro transient may take 30 to 60 CPU minutes per corner, and faults rerun their rows at every corner.
+     - moderate
+     - macro_pattern gets its own time-out and its CPU time is recorded. Circuit faults aim at rows held at tt alone.
+     - the CI run, with the CPU times in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss_cold the PMOS auto-zero switches see about 0.1 V of overdrive at a 1.2 V auto-zero point, so a 1 um switch is near 100 kohm and the loop does not settle in one period.
+     - serious
+     - A MIM boost capacitor takes the switch gates to about -0.14 V at ss_cold while auto-zero is closed, and only PMOS devices touch the boosted node. The 100 kohm of the case did not appear in the kit's models: a 1 um switch with its gate at 0 V measured about 15.6 kohm at ss_cold. Settling is held up by the data-line resistance instead, and a PMOS equalizer between the two cap bottom plates cut it from 2.9 ns to 2.35 ns at ss_cold, still above 2 ns.
+     - sa_loop az_settle_ns and the project row autozero_settling, which misses at ss_cold and sf_cold and stands on the pending list
+   * - S2
+     - After sleep, one auto-zero frame is too short for the bias reference and the preamplifier common mode to settle at ss_cold, so the first accepted read starts without a stored offset.
+     - serious
+     - RDY stays low for six frames after SLP falls or reset is released, because the preamplifier common mode took 46 ns to settle to 1% at ss_cold. A run with a single frame of wait still read correctly on 8 seeds at ss_cold, so the failure itself did not appear.
+     - slice_wake, which sleeps, wakes and reads a 25 mV split in the first accepted frame (project rows wake_read and wake_split)
+   * - S3
+     - RDY was defined only for the wake, so a host that treats it as a ready level can place a one-period request on an edge that never samples, and the request is lost without a sign.
+     - serious
+     - RDY is high exactly in the period before an edge that samples a request, idle frames included.
+     - the sequencer RTL; the host that issues one-period requests by RDY alone after random idle gaps comes with seq_bench, which stands on the pending list
+   * - S4
+     - With bit b of word w in column 4b + w, the checkerboard makes every word 0000 or 1111, so crossed data bits in the core pass the pattern.
+     - serious
+     - macro_pattern also writes and reads 0001, 0010, 0100 and 1000, and bits_correct reaches 512 only if those are right.
+     - macro_pattern
+   * - S5
+     - The tails were budgeted at their slow-corner current. With the bias at (VDD - Vgs) / R the tails draw 30% or more extra at tt, and read energy goes over 3.5 pJ.
+     - moderate
+     - Each tail is switched off by its own StrongARM decision, held off by a small latch until auto-zero closes again.
+     - macro_pattern energy_pj at tt
