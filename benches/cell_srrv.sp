@@ -49,13 +49,13 @@ set num_threads=1
 * slow ramp, 1 mV of supply per step at most
 tran 50n 105u 0 50n
 let ibl = (v(hold) - v(bl)) / 100
-wrdata srrv_slow.txt v(vcell) ibl
+wrdata srrv_slow.txt v(vcell) ibl v(xdut.q) v(xdut.qb)
 
 * fast ramp
 alterparam tfall=1u
 reset
 tran 0.5n 1.1u 0 0.5n
 let ibl = (v(hold) - v(bl)) / 100
-wrdata srrv_fast.txt v(vcell) ibl
+wrdata srrv_fast.txt v(vcell) ibl v(xdut.q) v(xdut.qb)
 .endc
 .end

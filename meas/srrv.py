@@ -10,6 +10,8 @@ WINDOW_V = 0.02
 MIN_FALL = 0.5
 MIN_SHARE = 0.02
 RAMP_START = 0.01
+# lowest cell supply at which the stored state is still read from the two nodes
+HELD_FLOOR_V = 0.05
 
 
 class RetentionError(Exception):
@@ -17,9 +19,21 @@ class RetentionError(Exception):
 
 
 def read_ramp(path):
-    # columns: time, cell supply, time, held bitline current
-    data = read_matrix(path, 4, 50, RetentionError)
-    return data[:, 1], data[:, 3]
+    # columns: time, cell supply, time, held bitline current, time, node q, time, node qb
+    data = read_matrix(path, 8, 50, RetentionError)
+    return data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+
+
+def held_to_floor(supply, q, qb, floor=HELD_FLOOR_V):
+    """True when the cell still stores 0 on q at every point of the fall down to floor."""
+    supply, q, qb = (np.asarray(x, float) for x in (supply, q, qb))
+    top = supply.max()
+    start = int(np.nonzero(supply >= top * (1 - RAMP_START))[0][-1])
+    supply, q, qb = supply[start:], q[start:], qb[start:]
+    if supply.min() >= floor:
+        return False
+    above = supply >= floor
+    return bool(np.all(q[above] < qb[above]))
 
 
 def find_flip(supply, current, window=WINDOW_V):
@@ -58,8 +72,17 @@ def main(argv):
     figures = []
     try:
         for name, file_name in RAMPS:
-            supply, current = read_ramp(Path(argv[1]) / file_name)
-            figures.append((name, supply.max() - find_flip(supply, current)))
+            supply, current, q, qb = read_ramp(Path(argv[1]) / file_name)
+            try:
+                flip = find_flip(supply, current)
+            except RetentionError:
+                # no step: the cell either held its 0 to the end of the ramp, or the data is wrong
+                if not held_to_floor(supply, q, qb):
+                    raise
+                flip = HELD_FLOOR_V
+                print(f"srrv: {name} ramp: no flip while the supply was above {flip} V;"
+                      " the figure is the ramp down to that supply, a lower bound", file=sys.stderr)
+            figures.append((name, supply.max() - flip))
     except RetentionError as error:
         print(f"srrv: {error}", file=sys.stderr)
         return 1

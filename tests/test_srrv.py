@@ -19,8 +19,18 @@ def ramp(steps, points=4000, width=0.0):
     return time, supply, current
 
 
-def write(path, time, supply, current):
-    np.savetxt(path, np.column_stack([time, supply, time, current]))
+def nodes(supply, flip=None):
+    """Node q storing 0 and node qb at the supply, exchanged below the flip supply."""
+    q, qb = np.zeros_like(supply), supply.copy()
+    if flip is not None:
+        below = supply < flip
+        q[below], qb[below] = supply[below], 0.0
+    return q, qb
+
+
+def write(path, time, supply, current, flip=None):
+    q, qb = nodes(supply, flip)
+    np.savetxt(path, np.column_stack([time, supply, time, current, time, q, time, qb]))
 
 
 def test_step_down_at_known_supply():
@@ -52,9 +62,43 @@ def test_smooth_current_has_no_flip():
         srrv.find_flip(supply, current)
 
 
+def test_cell_held_to_the_floor():
+    _, supply, _ = ramp([])
+    assert srrv.held_to_floor(supply, *nodes(supply))
+
+
+def test_cell_that_flipped_above_the_floor_is_not_held():
+    _, supply, _ = ramp([])
+    assert not srrv.held_to_floor(supply, *nodes(supply, flip=0.3))
+
+
+def test_ramp_that_stops_above_the_floor_is_not_held():
+    _, supply, _ = ramp([])
+    short = supply[supply > 0.2]
+    assert not srrv.held_to_floor(short, *nodes(short))
+
+
+def test_run_folder_with_a_cell_that_never_flips(tmp_path, capsys):
+    write(tmp_path / "srrv_slow.txt", *ramp([(1.04, 0.3e-6)]), flip=1.04)
+    write(tmp_path / "srrv_fast.txt", *ramp([]))
+    assert srrv.main(["srrv", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(figures["srrv_slow_v"]) == pytest.approx(SUPPLY - 1.04, abs=2e-3)
+    assert float(figures["srrv_fast_v"]) == pytest.approx(SUPPLY - srrv.HELD_FLOOR_V, abs=1e-9)
+    assert "lower bound" in captured.err
+
+
+def test_smooth_current_with_a_flip_in_the_nodes_fails(tmp_path, capsys):
+    write(tmp_path / "srrv_slow.txt", *ramp([(1.04, 0.3e-6)]), flip=1.04)
+    write(tmp_path / "srrv_fast.txt", *ramp([]), flip=0.5)
+    assert srrv.main(["srrv", str(tmp_path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
 def test_run_folder(tmp_path, capsys):
-    write(tmp_path / "srrv_slow.txt", *ramp([(1.04, 0.3e-6)]))
-    write(tmp_path / "srrv_fast.txt", *ramp([(0.7, 0.3e-6)]))
+    write(tmp_path / "srrv_slow.txt", *ramp([(1.04, 0.3e-6)]), flip=1.04)
+    write(tmp_path / "srrv_fast.txt", *ramp([(0.7, 0.3e-6)]), flip=0.7)
     assert srrv.main(["srrv", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["srrv_slow_v"]) == pytest.approx(SUPPLY - 1.04, abs=2e-3)

@@ -15,3 +15,16 @@ precharge settling is not part of the scale, and a flip must lose more than half
 of the current within 20 mV of supply and at least 2 % of the largest ramp
 current. A rise of the current is still never taken as a flip. Every run at the
 five corners and all ten mismatch runs at tt and ss_cold then gave both figures.
+
+In the first CI run with 40 seeds (``.ci/run`` on the commit that added the
+notes on the macro bench runtime), sample 8 at ss_cold never flipped on the
+1 us ramp: its held bitline current fell smoothly to its leakage as the cell
+supply reached 0 V, so there was no step to find, and the post script again
+voided the slow-ramp figure of that run (1.138 V) along with it. The deck now
+also writes the two storage nodes. When the current has no step, the script
+reads the nodes, and if the cell still stores its 0 at every point of the ramp
+above 0.05 V of supply, it prints the ramp down to 0.05 V as the figure, a
+lower bound, and says so in the run's log. A run with no step whose nodes
+exchanged above 0.05 V, or whose ramp stops above it, still fails. ``signoff
+sim signoff/fagus.toml cell_srrv --corner ss_cold --samples 8`` then gave both
+figures in all eight runs, 1.750 V for the fast ramp of sample 8.
