@@ -18,7 +18,40 @@ RDY <-----                                       v                              
 Results
 -------
 
-RESULTS_TABLE
+Figures from `signoff run signoff/fagus.toml` in the CI run of commit 90b5853 (`.ci/run` on a clean clone, 8 cores, about 53 minutes of wall time), at the five corners of the specification unless a row names fewer. Worst is the worst corner (or the worst sample where the row takes each sample).
+
+| Row | Limit | Worst | Range over corners | Status |
+|---|---|---|---|---|
+| function_typical, correct bits of 512 at tt | at least 512 | 512 | | met |
+| function_corners, correct bits of 512 | at least 512 | 512 | 512 at every corner | met |
+| access_time, clock edge to valid Q | at most 5 ns | 4.10 ns (ss_cold) | 3.89 to 4.10 ns; 3.92 ns at tt | met on the schematic slice |
+| read_energy per word at tt | at most 3.5 pJ | 5.58 pJ | | missed, on the pending list |
+| read_25mv, read errors of 40 seeds | 0 | 0 | 0 at every corner | met on the schematic slice |
+| read_split at sense enable | at most 25 mV | 24.78 mV (ss_cold, sample 23) | 23.65 to 24.78 mV | met |
+| sa_offset after compensation, sigma of 40 seeds | at most 4 mV | 3.59 mV (fs_hot) | 2.35 to 3.59 mV | met |
+| sa_offset_raw before compensation, sigma of 40 seeds | stretch | 10.10 mV (tt) | 9.84 to 10.49 mV | measured |
+| autozero_stability, phase margin | at least 60 deg | 105.0 deg (ff_hot) | 105.0 to 107.5 deg | met |
+| preamp_noise over the sense window, an estimate from .noise | stretch | 1.09 mV at tt | 0.97 to 1.34 mV | measured |
+| read_snm at 1.62 V, mean minus 3 sigma of 40 seeds | at least 60 mV | 327 mV (sf_cold) | 327 to 477 mV | met |
+| retention_slow at 1.8 V, mean minus 3 sigma of 40 seeds | at least 0.5 V | not measured in that run | | see below |
+| standby_current at ff_hot | stretch, at most 3 uA | 21.7 uA | | missed; the array's leakage |
+| wake_read, errors in the first accepted read after sleep (project row) | 0 | 0 | 0 at every corner | met |
+| wake_split in that read (project row) | at most 25 mV | 24.04 mV (ff_hot) | 23.63 to 24.04 mV | met |
+| autozero_settling to 1 % of a 20 mV step (project row) | at most 2 ns | 2.35 ns (ss_cold) | 1.51 to 2.35 ns | missed at ss_cold and sf_cold, on the pending list |
+
+In that run one of the 200 retention runs (ss_cold, sample 8) gave no value, because its cell never flipped on the 1 us ramp and the measurement found no step; the measurement now reads the storage nodes in that case (design-failure note 'Retention step finder missed real flips'). That missing value made the run end in SIGNOFF FAIL; every other failing row stood on the pending list. After the fix, `signoff sim signoff/fagus.toml cell_srrv --corner ss_cold --samples 8` gave retention_slow 0.709 V, mean minus 3 sigma of 8 seeds. The sequencer rows and model_agreement have no bench yet and stand on the pending list.
+
+macro_pattern in that run, per corner: 512 correct bits, 132 reads, and
+
+| Corner | access_ns | energy_pj | CPU minutes |
+|---|---|---|---|
+| tt | 3.92 | 5.58 | 47.9 |
+| ss_cold | 4.10 | 4.14 | 50.3 |
+| ff_hot | 3.89 | 7.95 | 48.4 |
+| sf_cold | 4.01 | 4.01 | 51.9 |
+| fs_hot | 4.04 | 4.86 | 48.6 |
+
+The CPU minutes are ngspice's own total analysis time of each run. The bench's time-out is 100 minutes.
 
 Every figure above is from the schematic netlists with junction areas on every device and estimated wire loads. The sense slice is not drawn yet, so the rows that the specification sets on the extracted slice (read_25mv, access_time) are measured on its schematic until the layout exists. The sequencer's own energy is not counted yet: macro_pattern prints energy_pj for the macro's transistors on their own supply, and seq_energy_pj will be printed beside it once the routed sequencer is simulated as kit cells. Until then the figure leaves out the sequencer.
 
