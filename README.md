@@ -18,7 +18,7 @@ RDY <-----                                       v                              
 Results
 -------
 
-Figures from `signoff run signoff/fagus.toml` in the CI run of commit 90b5853 (`.ci/run` on a clean clone, 8 cores, about 53 minutes of wall time), at the five corners of the specification unless a row names fewer. Worst is the worst corner (or the worst sample where the row takes each sample).
+Figures from `signoff run signoff/fagus.toml` in the CI run of commit 1357368 (`.ci/run` on a clean clone, 8 cores, about 49 minutes of wall time; the run of commit 90b5853 gave the same figures but for retention), at the five corners of the specification unless a row names fewer. Worst is the worst corner (or the worst sample where the row takes each sample).
 
 | Row | Limit | Worst | Range over corners | Status |
 |---|---|---|---|---|
@@ -32,24 +32,25 @@ Figures from `signoff run signoff/fagus.toml` in the CI run of commit 90b5853 (`
 | sa_offset_raw before compensation, sigma of 40 seeds | stretch | 10.10 mV (tt) | 9.84 to 10.49 mV | measured |
 | autozero_stability, phase margin | at least 60 deg | 105.0 deg (ff_hot) | 105.0 to 107.5 deg | met |
 | preamp_noise over the sense window, an estimate from .noise | stretch | 1.09 mV at tt | 0.97 to 1.34 mV | measured |
-| read_snm at 1.62 V, mean minus 3 sigma of 40 seeds | at least 60 mV | 327 mV (sf_cold) | 327 to 477 mV | met |
-| retention_slow at 1.8 V, mean minus 3 sigma of 40 seeds | at least 0.5 V | not measured in that run | | see below |
+| read_snm at 1.62 V, mean minus 3 sigma of 40 seeds | at least 60 mV | 327 mV (sf_cold) | | met |
+| retention_slow at 1.8 V, mean minus 3 sigma of 40 seeds | at least 0.5 V | 0.538 V (ss_cold) | | met, with little margin at ss_cold |
+| retention_fast at 1.8 V, 1 us ramp, mean minus 3 sigma of 40 seeds | stretch | 0.640 V (tt) | | measured |
 | standby_current at ff_hot | stretch, at most 3 uA | 21.7 uA | | missed; the array's leakage |
 | wake_read, errors in the first accepted read after sleep (project row) | 0 | 0 | 0 at every corner | met |
 | wake_split in that read (project row) | at most 25 mV | 24.04 mV (ff_hot) | 23.63 to 24.04 mV | met |
 | autozero_settling to 1 % of a 20 mV step (project row) | at most 2 ns | 2.35 ns (ss_cold) | 1.51 to 2.35 ns | missed at ss_cold and sf_cold, on the pending list |
 
-In that run one of the 200 retention runs (ss_cold, sample 8) gave no value, because its cell never flipped on the 1 us ramp and the measurement found no step; the measurement now reads the storage nodes in that case (design-failure note 'Retention step finder missed real flips'). That missing value made the run end in SIGNOFF FAIL; every other failing row stood on the pending list. After the fix, `signoff sim signoff/fagus.toml cell_srrv --corner ss_cold --samples 8` gave retention_slow 0.709 V, mean minus 3 sigma of 8 seeds. The sequencer rows and model_agreement have no bench yet and stand on the pending list.
+In the run of commit 90b5853 one of the 200 retention runs (ss_cold, sample 8) gave no value, because its cell never flipped on the 1 us ramp and the measurement found no step. The measurement now reads the storage nodes in that case and prints the ramp down to 0.05 V as a lower bound (design-failure note 'Retention step finder missed real flips'); in the run of commit 1357368 that bound stood for that one run. The sequencer rows and model_agreement have no bench yet and stand on the pending list.
 
 macro_pattern in that run, per corner: 512 correct bits, 132 reads, and
 
 | Corner | access_ns | energy_pj | CPU minutes |
 |---|---|---|---|
-| tt | 3.92 | 5.58 | 47.9 |
-| ss_cold | 4.10 | 4.14 | 50.3 |
-| ff_hot | 3.89 | 7.95 | 48.4 |
-| sf_cold | 4.01 | 4.01 | 51.9 |
-| fs_hot | 4.04 | 4.86 | 48.6 |
+| tt | 3.92 | 5.58 | 47.0 |
+| ss_cold | 4.10 | 4.14 | 47.7 |
+| ff_hot | 3.89 | 7.95 | 46.9 |
+| sf_cold | 4.01 | 4.01 | 47.9 |
+| fs_hot | 4.04 | 4.86 | 46.0 |
 
 The CPU minutes are ngspice's own total analysis time of each run. The bench's time-out is 100 minutes.
 
