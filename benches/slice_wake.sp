@@ -64,6 +64,7 @@ xqn qn q 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1
 
 * the tested cell holds a 1, the output holds a 0, and the bias starts off
 .ic v(xc0_0.q)={vdd} v(xc0_0.qb)=0 v(vbias)=0
+.ic v(xdut.xsa.q_int)=0 v(xdut.xsa.q_b)={vdd}
 
 .control
 set num_threads=1
@@ -115,8 +116,10 @@ while pass lt 8
 end
 
 if done = 1
+  * q must still hold its 0 just before sense enable (52.5 ns) and show the 1 before the frame ends
+  meas tran q_before find v(q) at=52.4n
   meas tran q_read find v(q) at=56.8n
-  let wake_errors = q_read lt half
+  let wake_errors = (q_before gt half) + (q_read lt half)
   let wake_split_mv = split * 1e3
   print wake_errors wake_split_mv
 end
