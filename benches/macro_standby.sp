@@ -39,7 +39,7 @@ xseq clk rst_n slp cen_n wen_n a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 rdy
 + wdata_in0 wdata_in1 wdata_in2 wdata_in3 bias_en vdd_bench 0 seq_cosim
 
 xcore row_in0 row_in1 row_in2 row_in3 sel_in0 sel_in1 sel_in2 sel_in3 wl_en_in pre_n_in az_n_in iso_in wde_in sae_in
-+ wdata_in0 wdata_in1 wdata_in2 wdata_in3 bias_en q0 q1 q2 q3 vdd_core 0 fagus_core
++ wdata_in0 wdata_in1 wdata_in2 wdata_in3 bias_en q0 q1 q2 q3 vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core 0 fagus_core
 
 * next stage on each output
 cq0 q0 0 20f

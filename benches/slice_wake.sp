@@ -57,7 +57,7 @@ cblb3 blb3 0 8f
 * slice, its bias, and the next stage on q
 xbias bias_en vbias vdd_slice 0 bias
 cvbias vbias 0 20f
-xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pre_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 wdata wde iso az_n sae vbias q vdd_slice 0 sense_slice
+xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pre_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 wdata wde iso az_n sae vbias q vdd_slice vdd_slice 0 sense_slice
 cq q 0 15f
 xqp qn q vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqn qn q 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
