@@ -21,6 +21,15 @@ cin_d3 d3 vss 2f
 aadc [clk rst_n slp cen_n wen_n a0 a1 a2 a3 a4 a5 d0 d1 d2 d3] [clk_d rst_n_d slp_d cen_n_d wen_n_d a0_d a1_d a2_d a3_d a4_d a5_d d0_d d1_d d2_d d3_d] seq_adc
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
+xlogic clk_d rst_n_d slp_d cen_n_d wen_n_d a5_d a4_d a3_d a2_d a1_d a0_d d3_d d2_d d1_d d0_d rdy
++ row_in0 row_in1 row_in2 row_in3 sel_in0 sel_in1 sel_in2 sel_in3 wl_en_in pre_n_in az_n_in iso_in wde_in sae_in
++ wdata_in0 wdata_in1 wdata_in2 wdata_in3 bias_en vdd vss seq_cosim_logic
+
+.ends seq_cosim
+
+* the same sequencer for a testbench that plays the host pins as digital events
+.subckt seq_cosim_logic clk_d rst_n_d slp_d cen_n_d wen_n_d a5_d a4_d a3_d a2_d a1_d a0_d d3_d d2_d d1_d d0_d rdy row_in0 row_in1 row_in2 row_in3 sel_in0 sel_in1 sel_in2 sel_in3 wl_en_in pre_n_in az_n_in iso_in wde_in sae_in wdata_in0 wdata_in1 wdata_in2 wdata_in3 bias_en vdd vss
+
 * sequencer in icarus
 * The kit's clock-to-output stands in the compiled wrapper, so the
 * model's own output delay is set to its floor.
@@ -53,4 +62,4 @@ rout_wdata_in2 wdata_in2_s wdata_in2 1k
 rout_wdata_in3 wdata_in3_s wdata_in3 1k
 rout_bias_en bias_en_s bias_en 1k
 
-.ends seq_cosim
+.ends seq_cosim_logic

@@ -8,34 +8,34 @@
 * about 180 nA/um at ff_hot and these chains would draw about 16 uA asleep.
 
 * auto-zero release, two stages
-xaz1n az_n_x az_n_in vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 4 fF on the 1k source
-xaz1p az_n_x az_n_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.2 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ near equal edges
-xaz2n az_n az_n_x vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF line, first event of the edge
-xaz2p az_n az_n_x vdd vdd sky130_fd_pr__pfet_01v8 w=9.0 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ rising edge opens auto-zero
+xaz1n az_n_x az_n_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, about 3 fF on the 1k source
+xaz1p az_n_x az_n_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near equal edges into the 12 fF output stage
+xaz2n az_n az_n_x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 27 fF measured, the falling edge closes auto-zero as fast as the first cut
+xaz2p az_n az_n_x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 27 fF measured, the rising edge opens auto-zero first
 
 * isolation, same chain as auto-zero
-xiso1n iso_x iso_in vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 4 fF on the 1k source
-xiso1p iso_x iso_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.2 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ near equal edges
-xiso2n iso iso_x vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF line, ahead of wde
-xiso2p iso iso_x vdd vdd sky130_fd_pr__pfet_01v8 w=9.0 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ rising edge isolates the caps
+xiso1n iso_x iso_in vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 3 fF on the 1k source
+xiso1p iso_x iso_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.2 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ near equal edges into the 17 fF output stage
+xiso2n iso iso_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 44 fF measured, the falling edge hands the caps back for auto-zero
+xiso2p iso iso_x vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 44 fF measured, the rising edge isolates the caps first
 
 * sense enable, two stages skewed for the rising edge
 * The rising edge is on the access path and the falling edge has 2 ns, so the
 * first stage has a low trip point and the second a strong pull-up.
-xsae1n sae_x sae_in vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal widths lower the trip point
-xsae1p sae_x sae_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 6 fF on the 1k source
-xsae2n sae sae_x vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ falling edge may be slow
-xsae2p sae sae_x vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 fF in about 0.13 ns at ss_cold, l 0.18 for drive at low leakage
+xsae1n sae_x sae_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the pmos, so the stage trips early on the rising edge
+xsae1p sae_x sae_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the nmos, the falling edge has 2 ns
+xsae2n sae sae_x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the falling edge has 2 ns
+xsae2p sae sae_x vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 fF measured in about 0.12 ns at ss_cold, l 0.18 for drive at low leakage
 
 * precharge, four stages
 xpre1n pre_n_x pre_n_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input
 xpre1p pre_n_x pre_n_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near equal edges
-xpre2n pre_n_y pre_n_x vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ taper of about 2.5
-xpre2p pre_n_y pre_n_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.2 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ taper of about 2.5
-xpre3n pre_n_z pre_n_y vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper of about 2.5
-xpre3p pre_n_z pre_n_y vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ taper of about 2.5
-xpre4n pre_n pre_n_z vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 80 fF of pull-up gates and wire
-xpre4p pre_n pre_n_z vdd vdd sky130_fd_pr__pfet_01v8 w=11.0 l=0.2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ two more stages than az_n hold it behind
+xpre2n pre_n_y pre_n_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fanout of three
+xpre2p pre_n_y pre_n_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, fanout of three
+xpre3n pre_n_z pre_n_y vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ fanout of about three
+xpre3p pre_n_z pre_n_y vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ fanout of about three
+xpre4n pre_n pre_n_z vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 99 fF measured of pull-up gates and wire
+xpre4p pre_n pre_n_z vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 99 fF measured, two more stages than az_n hold it behind
 
 * word line enable, six stages
 xwl1n wl_en_u wl_en_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay stage
@@ -46,10 +46,10 @@ xwl3n wl_en_w wl_en_v vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xwl3p wl_en_w wl_en_v vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, delay stage
 xwl4n wl_en_x wl_en_w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay stage
 xwl4p wl_en_x wl_en_w vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, delay stage
-xwl5n wl_en_y wl_en_x vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ taper into the driver
-xwl5p wl_en_y wl_en_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.2 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ taper into the driver
-xwl6n wl_en wl_en_y vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 30 fF of decoder nor inputs
-xwl6p wl_en wl_en_y vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 30 fF of decoder nor inputs
+xwl5n wl_en_y wl_en_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum into the driver
+xwl5p wl_en_y wl_en_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum into the driver
+xwl6n wl_en wl_en_y vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 14 fF measured of decoder enable gates and wire
+xwl6p wl_en wl_en_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.2 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 14 fF measured of decoder enable gates and wire
 
 * write enable, six stages
 xwde1n wde_u wde_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay stage
@@ -60,56 +60,56 @@ xwde3n wde_w wde_v vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xwde3p wde_w wde_v vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, delay stage
 xwde4n wde_x wde_w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay stage
 xwde4p wde_x wde_w vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, delay stage
-xwde5n wde_y wde_x vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ taper into the driver
-xwde5p wde_y wde_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.2 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ taper into the driver
-xwde6n wde wde_y vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 20 fF of write driver gates
-xwde6p wde wde_y vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 20 fF of write driver gates
+xwde5n wde_y wde_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds wde behind the precharge release
+xwde5p wde_y wde_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds wde behind the precharge release
+xwde6n wde wde_y vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 48 fF measured, a fanout of six holds wde behind the precharge release
+xwde6p wde wde_y vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 48 fF measured, a fanout of six holds wde behind the precharge release
 
 * column select, two stages
 xsel01n sel0_x sel_in0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input
 xsel01p sel0_x sel_in0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near equal edges
-xsel02n sel0 sel0_x vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 30 fF of gate nmos and wire
-xsel02p sel0 sel0_x vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 30 fF of gate nmos and wire
+xsel02n sel0 sel0_x vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 24 fF measured of mux nmos gates and wire
+xsel02p sel0 sel0_x vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ 24 fF measured of mux nmos gates and wire
 xsel11n sel1_x sel_in1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input
 xsel11p sel1_x sel_in1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near equal edges
-xsel12n sel1 sel1_x vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 30 fF of gate nmos and wire
-xsel12p sel1 sel1_x vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 30 fF of gate nmos and wire
+xsel12n sel1 sel1_x vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 24 fF measured of mux nmos gates and wire
+xsel12p sel1 sel1_x vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ 24 fF measured of mux nmos gates and wire
 xsel21n sel2_x sel_in2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input
 xsel21p sel2_x sel_in2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near equal edges
-xsel22n sel2 sel2_x vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 30 fF of gate nmos and wire
-xsel22p sel2 sel2_x vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 30 fF of gate nmos and wire
+xsel22n sel2 sel2_x vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 24 fF measured of mux nmos gates and wire
+xsel22p sel2 sel2_x vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ 24 fF measured of mux nmos gates and wire
 xsel31n sel3_x sel_in3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input
 xsel31p sel3_x sel_in3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near equal edges
-xsel32n sel3 sel3_x vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 30 fF of gate nmos and wire
-xsel32p sel3 sel3_x vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 30 fF of gate nmos and wire
+xsel32n sel3 sel3_x vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 24 fF measured of mux nmos gates and wire
+xsel32p sel3 sel3_x vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ 24 fF measured of mux nmos gates and wire
 
 * column select complement, three stages
 * Its own chain from the pin keeps sel_n within about 30 ps of sel, where a
 * tap after the first sel stage would lag by a whole stage.
 xseln01n sel_n0_x sel_in0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input
 xseln01p sel_n0_x sel_in0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near equal edges
-xseln02n sel_n0_y sel_n0_x vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small middle stage to match sel
-xseln02p sel_n0_y sel_n0_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.2 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ small middle stage to match sel
-xseln03n sel_n0 sel_n0_y vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF of gate pmos and wire
-xseln03p sel_n0 sel_n0_y vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 30 fF of gate pmos and wire
+xseln02n sel_n0_y sel_n0_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum middle stage keeps sel_n near sel
+xseln02p sel_n0_y sel_n0_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum middle stage keeps sel_n near sel
+xseln03n sel_n0 sel_n0_y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 21 fF measured of mux pmos gates and wire
+xseln03p sel_n0 sel_n0_y vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 21 fF measured of mux pmos gates and wire
 xseln11n sel_n1_x sel_in1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input
 xseln11p sel_n1_x sel_in1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near equal edges
-xseln12n sel_n1_y sel_n1_x vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small middle stage to match sel
-xseln12p sel_n1_y sel_n1_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.2 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ small middle stage to match sel
-xseln13n sel_n1 sel_n1_y vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF of gate pmos and wire
-xseln13p sel_n1 sel_n1_y vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 30 fF of gate pmos and wire
+xseln12n sel_n1_y sel_n1_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum middle stage keeps sel_n near sel
+xseln12p sel_n1_y sel_n1_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum middle stage keeps sel_n near sel
+xseln13n sel_n1 sel_n1_y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 21 fF measured of mux pmos gates and wire
+xseln13p sel_n1 sel_n1_y vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 21 fF measured of mux pmos gates and wire
 xseln21n sel_n2_x sel_in2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input
 xseln21p sel_n2_x sel_in2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near equal edges
-xseln22n sel_n2_y sel_n2_x vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small middle stage to match sel
-xseln22p sel_n2_y sel_n2_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.2 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ small middle stage to match sel
-xseln23n sel_n2 sel_n2_y vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF of gate pmos and wire
-xseln23p sel_n2 sel_n2_y vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 30 fF of gate pmos and wire
+xseln22n sel_n2_y sel_n2_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum middle stage keeps sel_n near sel
+xseln22p sel_n2_y sel_n2_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum middle stage keeps sel_n near sel
+xseln23n sel_n2 sel_n2_y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 21 fF measured of mux pmos gates and wire
+xseln23p sel_n2 sel_n2_y vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 21 fF measured of mux pmos gates and wire
 xseln31n sel_n3_x sel_in3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input
 xseln31p sel_n3_x sel_in3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near equal edges
-xseln32n sel_n3_y sel_n3_x vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small middle stage to match sel
-xseln32p sel_n3_y sel_n3_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.2 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ small middle stage to match sel
-xseln33n sel_n3 sel_n3_y vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF of gate pmos and wire
-xseln33p sel_n3 sel_n3_y vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 30 fF of gate pmos and wire
+xseln32n sel_n3_y sel_n3_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum middle stage keeps sel_n near sel
+xseln32p sel_n3_y sel_n3_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum middle stage keeps sel_n near sel
+xseln33n sel_n3 sel_n3_y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 21 fF measured of mux pmos gates and wire
+xseln33p sel_n3 sel_n3_y vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 21 fF measured of mux pmos gates and wire
 
 * row address, two stages
 xrow01n row0_x row_in0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input

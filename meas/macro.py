@@ -15,9 +15,10 @@ from meas.waves import WaveError, crossings, integral, read_table, value_at
 
 FRAME_NS = 8.0
 BITS = 4
+# core supplies, each with its source v<block> on node vdd_<block>
+BLOCKS = ("array", "decoder", "precharge", "slice", "phase", "bias")
 # a level counts as a logic value only within this share of the supply from its rail
 VALID_SHARE = 0.2
-EDGE_WINDOW_NS = 0.6
 
 
 @dataclass
@@ -37,6 +38,7 @@ class Result:
     word_errors: int
     access_ns: float
     energy_pj: float
+    block_energy_pj: dict
     reads: int
 
 
@@ -73,30 +75,39 @@ def analysis_seconds(log_path):
     return float(found[0])
 
 
+def block_power(table):
+    """Power drawn from each core supply, from its node voltage and its source current."""
+    power = {}
+    for block in BLOCKS:
+        names = (f"v(vdd_{block})", f"i(v{block})")
+        missing = [name for name in names if name not in table]
+        if missing:
+            raise WaveError(f"no column {', '.join(missing)}")
+        power[block] = -table[names[0]] * table[names[1]]
+    return power
+
+
 def measure(table, operations):
     time = table["time"]
-    vdd = float(np.median(table["v(vdd_core)"]))
+    power = block_power(table)
+    vdd = float(np.median(table["v(vdd_array)"]))
     half = vdd / 2
-    clock_edges = crossings(time, table["v(clk)"], half, +1)
     outputs = [table[f"v(q{bit})"] for bit in range(BITS)]
-    power = -table["v(vdd_core)"] * table["i(vcore)"]
 
     march_bits = 0
     word_errors = 0
     access = []
-    energy = []
+    energy = {block: [] for block in BLOCKS}
     for op in operations:
         if op.kind != "read":
             continue
-        sample = op.sample_ns * 1e-9
-        near = clock_edges[np.abs(clock_edges - sample) < EDGE_WINDOW_NS * 1e-9]
-        if len(near) != 1:
-            raise WaveError(f"read {op.index}: {len(near)} clock edges near {op.sample_ns} ns")
-        edge = float(near[0])
+        # The clock comes to the sequencer as a digital event at the sampling edge itself.
+        edge = op.sample_ns * 1e-9
         end = edge + FRAME_NS * 1e-9
-        if end > time[-1]:
-            raise WaveError(f"read {op.index}: record ends inside its frame")
-        energy.append(integral(time, power, edge, end))
+        if edge < time[0] or end > time[-1]:
+            raise WaveError(f"read {op.index}: its frame from {op.sample_ns} ns lies outside the record")
+        for block in BLOCKS:
+            energy[block].append(integral(time, power[block], edge, end))
 
         wrong = 0
         for bit in range(BITS):
@@ -118,13 +129,17 @@ def measure(table, operations):
         else:
             word_errors += wrong
 
+    # Each block is rounded to 0.1 fJ as printed, and the total is their sum,
+    # so the printed figures add up exactly.
+    block_energy = {block: round(float(np.mean(energy[block])) * 1e12, 4) for block in BLOCKS}
     return Result(
         bits_correct=max(0, march_bits - word_errors),
         march_bits=march_bits,
         word_errors=word_errors,
         access_ns=max(access) * 1e9 if access else float("nan"),
-        energy_pj=float(np.mean(energy)) * 1e12,
-        reads=len(energy),
+        energy_pj=round(sum(block_energy.values()), 4),
+        block_energy_pj=block_energy,
+        reads=len(energy["array"]),
     )
 
 
@@ -148,6 +163,8 @@ def main(argv):
     else:
         print("meas.macro: no output edge in any read", file=sys.stderr)
     print(f"energy_pj = {result.energy_pj:.4f}")
+    for block in BLOCKS:
+        print(f"energy_{block}_pj = {result.block_energy_pj[block]:.4f}")
     print(f"reads = {result.reads}")
     print(f"cpu_minutes = {cpu / 60:.1f}")
     return 0 if np.isfinite(result.access_ns) else 1
