@@ -4,12 +4,13 @@ slice_read: one sense slice on 16-cell columns reads a 25 mV split after a write
 
 * height of the short read pulse on the word line, set by the split search
 .param peak1=1.0 peak0=1.0
-.param edge=0.1n
+.param edge=0.1n hold=0.2n
 
 * frames: write 1 to column 0, read it, write 0 to column 1, read it
 .param s1=9n s2=17n s3=25n s4=33n
 .param late=1.4n
 .csparam half={vdd/2}
+.csparam top={vdd}
 
 vslice vdd_slice 0 {vdd}
 vcell vdd_cell 0 {vdd}
@@ -60,9 +61,9 @@ rseln3 seln3_src sel_n3 1k
 * before sense enable and whose height the search sets. The split on the
 * bitline is then frozen when the amplifier fires.
 vwl wl_src 0 pwl(0 0 {s1+late+0.3n} 0 {s1+late+0.3n+edge} {vdd} {s1+late+2.2n} {vdd} {s1+late+2.2n+edge} 0
-+ {s2+late+1.8n} 0 {s2+late+1.8n+edge} {peak1} {s2+late+1.8n+2*edge} 0
++ {s2+late+2n-2*edge-hold} 0 {s2+late+2n-edge-hold} {peak1} {s2+late+2n-edge} {peak1} {s2+late+2n} 0
 + {s3+late+0.3n} 0 {s3+late+0.3n+edge} {vdd} {s3+late+2.2n} {vdd} {s3+late+2.2n+edge} 0
-+ {s4+late+1.8n} 0 {s4+late+1.8n+edge} {peak0} {s4+late+1.8n+2*edge} 0)
++ {s4+late+2n-2*edge-hold} 0 {s4+late+2n-edge-hold} {peak0} {s4+late+2n-edge} {peak0} {s4+late+2n} 0)
 rwl wl_src wl_test 200
 cwl wl_test 0 20f
 vwloff wl_off 0 0
@@ -140,8 +141,8 @@ while pass lt 8
     if next[index] lt peak[index] - 0.3
       let next[index] = peak[index] - 0.3
     end
-    if next[index] gt 1.8
-      let next[index] = 1.8
+    if next[index] gt top
+      let next[index] = top
     end
     if next[index] lt 0.3
       let next[index] = 0.3

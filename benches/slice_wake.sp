@@ -4,7 +4,7 @@ slice_wake: one sense slice wakes from sleep and reads a 25 mV split in the firs
 
 * height of the short read pulse on the word line, set by the split search
 .param peak=1.0
-.param edge=0.1n
+.param edge=0.1n hold=0.2n
 
 * bias_en rises 1.4 ns after the wake edge at 1 ns, and the first request is
 * sampled six frames later, as the sequencer's wake count sets it
@@ -12,6 +12,7 @@ slice_wake: one sense slice wakes from sleep and reads a 25 mV split in the firs
 .param s=49n
 .param late=1.4n
 .csparam half={vdd/2}
+.csparam top={vdd}
 
 vslice vdd_slice 0 {vdd}
 vcell vdd_cell 0 {vdd}
@@ -39,7 +40,7 @@ rseln2 sel_n2 vdd_bench 1k
 rseln3 sel_n3 vdd_bench 1k
 
 * word line of the tested row: a short pulse that ends before sense enable
-vwl wl_src 0 pwl(0 0 {s+late+1.8n} 0 {s+late+1.8n+edge} {peak} {s+late+1.8n+2*edge} 0)
+vwl wl_src 0 pwl(0 0 {s+late+2n-2*edge-hold} 0 {s+late+2n-edge-hold} {peak} {s+late+2n-edge} {peak} {s+late+2n} 0)
 rwl wl_src wl_test 200
 cwl wl_test 0 20f
 vwloff wl_off 0 0
@@ -103,8 +104,8 @@ while pass lt 8
   if next lt level - 0.3
     let next = level - 0.3
   end
-  if next gt 1.8
-    let next = 1.8
+  if next gt top
+    let next = top
   end
   if next lt 0.3
     let next = 0.3

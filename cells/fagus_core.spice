@@ -24,9 +24,13 @@ cwdata1 wdata1 vss 5f
 cwdata2 wdata2 vss 5f
 cwdata3 wdata3 vss 5f
 
-* decoder
-xdec row0 row1 row2 row3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder vss row_decoder
+* read timer and decoder
+xtimer wl_en wde wl_en_n rbl dwl vdd_decoder vss read_timer
 cwl_en wl_en vss 10f
+crbl rbl vss 8f
+cdwl dwl vss 5f
+xdec row0 row1 row2 row3 wl_en_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder vss row_decoder
+cwl_en_n wl_en_n vss 10f
 crow0 row0 vss 5f
 crow1 row1 vss 5f
 crow2 row2 vss 5f

@@ -23,21 +23,19 @@ xpenable select enable_n stack2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4
 xnlow select low_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, in parallel
 xnhigh select high_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, in parallel
 xnenable select enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, in parallel
-xpbuffer wl_n select vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of four into the driver
-xnbuffer wl_n select vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fanout of four into the driver
-xpdriver wl wl_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 pass gates and 20 fF of wire in 0.25 ns at ss_cold
-xndriver wl wl_n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast word-line fall ends the read
+xpbuffer wl_n select vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of four into the driver
+xnbuffer wl_n select vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of four into the driver
+xpdriver wl wl_n vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 32 long pass gates and 20 fF of wire; l 0.2 because 15 idle rows leak through it at ff_hot
+xndriver wl wl_n vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast word-line fall ends the read
 .ends row_decoder_row
 
-.subckt row_decoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
+.subckt row_decoder a0 a1 a2 a3 wl_en_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 
 * input inverters
 xinvert_a0 a0 a0_n vdd vss row_decoder_inverter
 xinvert_a1 a1 a1_n vdd vss row_decoder_inverter
 xinvert_a2 a2 a2_n vdd vss row_decoder_inverter
 xinvert_a3 a3 a3_n vdd vss row_decoder_inverter
-xpenable wl_en_n wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 16 nor inputs
-xnenable wl_en_n wl_en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 16 nor inputs
 
 * predecoders
 xpredecode_low0 a0_n a1_n low0_n vdd vss row_decoder_nand2
