@@ -3,22 +3,30 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all macro test pytest signoff pending generated clean
+.PHONY: all macro test pytest signoff pending generated clean python
 
 all: seq_cosim
 
 include mk/rtl.mk
 
+# python packages that the measurements and tests import
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # macro pattern at the typical corner
-macro: all
+macro: all python
 	$(SIGNOFF) sim signoff/fagus.toml macro_pattern --corner tt
 
-test: all pytest signoff pending
+test: all python pytest signoff pending
 
-pytest:
+pytest: python
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all python
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -32,6 +40,7 @@ pending:
 generated:
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_pattern.py
+	$(PYTHON) scripts/gen_columns.py
 
 clean:
 	rm -rf build
