@@ -74,11 +74,17 @@ def main(argv):
         for name, file_name in RAMPS:
             supply, current, q, qb = read_ramp(Path(argv[1]) / file_name)
             try:
-                flip = find_flip(supply, current)
-            except RetentionError:
-                # no step: the cell either held its 0 to the end of the ramp, or the data is wrong
+                flip, problem = find_flip(supply, current), None
+            except RetentionError as error:
+                flip, problem = None, error
+
+            # No step above the floor: the cell either held its 0 until the supply was all but
+            # gone (on the fast ramp the long pass gates let it flip only once the supply stops
+            # at 0 V), or the data is wrong.
+            if flip is None or flip < HELD_FLOOR_V:
                 if not held_to_floor(supply, q, qb):
-                    raise
+                    raise problem or RetentionError(
+                        f"{name} ramp: step at {flip:.3f} V of supply, but the nodes exchanged above {HELD_FLOOR_V} V")
                 flip = HELD_FLOOR_V
                 print(f"srrv: {name} ramp: no flip while the supply was above {flip} V;"
                       " the figure is the ramp down to that supply, a lower bound", file=sys.stderr)

@@ -89,6 +89,34 @@ def test_run_folder_with_a_cell_that_never_flips(tmp_path, capsys):
     assert "lower bound" in captured.err
 
 
+def test_step_once_the_supply_is_gone_is_a_lower_bound(tmp_path, capsys):
+    time, supply, current = ramp([(1.04, 0.3e-6)])
+    # the supply stops at 0 V for a while, and the current falls only then
+    time = np.concatenate([time, time[-1] + np.linspace(1e-6, 5e-6, 400)])
+    supply = np.concatenate([supply, np.zeros(400)])
+    current = np.concatenate([60e-6 * supply[:-400] / SUPPLY + 5e-6, np.full(400, 0.8e-6)])
+    write(tmp_path / "srrv_slow.txt", *ramp([(1.04, 0.3e-6)]), flip=1.04)
+    write(tmp_path / "srrv_fast.txt", time, supply, current)
+    assert srrv.find_flip(supply, current) < srrv.HELD_FLOOR_V
+    assert srrv.main(["srrv", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(figures["srrv_fast_v"]) == pytest.approx(SUPPLY - srrv.HELD_FLOOR_V, abs=1e-9)
+    assert float(figures["srrv_slow_v"]) == pytest.approx(SUPPLY - 1.04, abs=2e-3)
+    assert "lower bound" in captured.err
+
+
+def test_step_below_the_floor_with_nodes_exchanged_above_fails(tmp_path, capsys):
+    time, supply, _ = ramp([])
+    time = np.concatenate([time, time[-1] + np.linspace(1e-6, 5e-6, 400)])
+    supply = np.concatenate([supply, np.zeros(400)])
+    current = np.concatenate([60e-6 * supply[:-400] / SUPPLY + 5e-6, np.full(400, 0.8e-6)])
+    write(tmp_path / "srrv_slow.txt", *ramp([(1.04, 0.3e-6)]), flip=1.04)
+    write(tmp_path / "srrv_fast.txt", time, supply, current, flip=0.4)
+    assert srrv.main(["srrv", str(tmp_path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
 def test_smooth_current_with_a_flip_in_the_nodes_fails(tmp_path, capsys):
     write(tmp_path / "srrv_slow.txt", *ramp([(1.04, 0.3e-6)]), flip=1.04)
     write(tmp_path / "srrv_fast.txt", *ramp([]), flip=0.5)

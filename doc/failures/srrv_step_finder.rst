@@ -28,3 +28,11 @@ lower bound, and says so in the run's log. A run with no step whose nodes
 exchanged above 0.05 V, or whose ramp stops above it, still fails. ``signoff
 sim signoff/fagus.toml cell_srrv --corner ss_cold --samples 8`` then gave both
 figures in all eight runs, 1.750 V for the fast ramp of sample 8.
+
+With the long pass gates of the read timer's cell, ``signoff sim signoff/fagus.toml
+cell_srrv --corner ss_cold`` printed srrv_fast_v = 1.8001 for sample 16. On the 1 us ramp
+that cell kept its 0 until the supply had stopped at 0 V, and the current stepped only then,
+so the step finder placed the flip at 0.7 uV of supply. A step below 0.05 V is now handled
+like no step: the nodes are read, and if the cell still held its 0 above 0.05 V the ramp down
+to 0.05 V is printed as a lower bound (1.7501 V for that sample). A step below 0.05 V with
+nodes that exchanged above it fails the run.
