@@ -45,16 +45,16 @@ rforce_tail xdut.tail_en tforce {rft}
 vforce_tail tforce 0 {vdd}
 
 * loop break: the cell's own switches are held open and a copy of each, at the
-* boosted gate level, closes the loop through the injection sources.
+* gate level that auto-zero leaves, closes the loop through the injection sources.
 * the copies must have the size of the cell's switches.
 vrepg rep_g 0 {vrg}
 rrp_o xdut.out_n rp_o {rrep}
-xrep_p rp_o rep_g rp_x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_p rp_o rep_g rp_x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vtp rp_x rp_y dc 0 ac {1-run}
 itp 0 rp_x dc 0 ac {run}
 rrp_i rp_y xdut.in_p {rrep}
 rrn_o xdut.out_p rn_o {rrep}
-xrep_n rn_o rep_g rn_x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_n rn_o rep_g rn_x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vtn rn_x rn_y dc 0 ac {run-1}
 itn 0 rn_x dc 0 ac {-run}
 rrn_i rn_y xdut.in_n {rrep}
@@ -86,21 +86,21 @@ let diff = v(xdut.in_p) - v(xdut.in_n)
 meas tran d0 find diff at=0.4n > /dev/null
 meas tran dfin find diff at=7.9n > /dev/null
 meas tran taz when v(az_n)=$supply/2 fall=1 > /dev/null
-meas tran vboost find v(xdut.gate_az) at=7.9n > /dev/null
+meas tran vgate_on find v(xdut.gate_az) at=7.9n > /dev/null
 let derr = abs(diff - dfin)
 let dtol = 0.01*abs(d0 - dfin)
 set dtol = "$&dtol"
 meas tran td when derr=$dtol fall=last > /dev/null
 let settle = td - taz
 set settle = "$&settle"
-set vboost = "$&vboost"
+set vgate_on = "$&vgate_on"
 
 * loop gain by double injection at the copied switches
 alterparam az0 = 0
 alterparam rf = 1
 alterparam vgf = $supply
 alterparam rrep = 1
-alterparam vrg = $vboost
+alterparam vrg = $vgate_on
 alterparam run = 0
 reset
 ac dec 40 1e5 1e11
@@ -121,7 +121,7 @@ set pm = "$&pm"
 
 * sampled noise: loop closed through the cell's own switches, 1 MHz to 100 GHz
 alterparam rrep = 1e12
-alterparam vgf = $vboost
+alterparam vgf = $vgate_on
 reset
 op
 let vbpv = v(xdut.in_p)
@@ -163,8 +163,8 @@ if density > high
   set fails = 1
 end
 
-* wake: bias off and auto-zero closed long enough for the boost to leak away,
-* then bias_en rises at 0.5 ns; vbias to 1% and the input common mode to 1% of its level
+* wake: bias off and auto-zero closed, then bias_en rises at 0.5 ns; vbias to 1% and the
+* input common mode to 1% of its level
 alterparam be0 = 0
 alterparam az0 = 0
 alterparam rf = 1e12

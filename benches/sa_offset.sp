@@ -2,13 +2,11 @@ sense amplifier offset, trim search on the data-line split over a whole frame
 .param split=0 azhold=0 vcm=1.2
 .param s=8.8n edge=80p ph=1.4n twl=1.6n tsae=3.4n cramp=85f
 
-* supply and bias
 vdd vdd 0 {vdd}
-xbias vdd vbias vdd 0 bias
-cvbias vbias 0 70f
 
-* amplifier under test, q into the next stage
-xdut dl dlb iso az_n sae vbias q vdd 0 sense_amp
+* amplifier under test on its own supply, q into the next stage
+vamp vdd_amp 0 {vdd}
+xdut dl dlb iso az_n sae vbias q vdd_amp 0 sense_amp
 cplate_p xdut.plate_p 0 3f
 cplate_n xdut.plate_n 0 3f
 cq q 0 20f
@@ -56,11 +54,16 @@ rsel_n0 sel_n0_s sel_n0 1k
 rsel_n1 sel_n1_s sel_n1 1k
 rsae sae_s sae 1k
 
+* bias, after the amplifier so that the amplifier's devices draw the same mismatch whatever the
+* bias holds
+xbias vdd vbias vdd 0 bias
+cvbias vbias 0 70f
+
 * threshold replicas, read from a slow gate ramp
-xrep_sa rep_nd rep_ng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_sa rep_nd rep_ng 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vrep_nd rep_nd 0 0.05
 vrep_ng rep_ng 0 pwl(0 0 13n {vdd})
-xrep_sw rep_pd rep_pg rep_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_sw rep_pd rep_pg rep_ps vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vrep_ps rep_ps 0 {vcm}
 vrep_pd rep_ps rep_pd 0.05
 erep_pg rep_pg rep_ps rep_ng 0 -1
@@ -77,16 +80,18 @@ set fails = 0
 tran 50p 13.2n
 meas tran vin_p find v(xdut.in_p) at=10.15n > /dev/null
 meas tran vin_n find v(xdut.in_n) at=10.15n > /dev/null
-meas tran vtail find v(xdut.tail) at=10.15n > /dev/null
-meas tran vfoot find v(xdut.foot) at=10.15n > /dev/null
+meas tran vsink find v(xdut.sink) at=10.15n > /dev/null
 meas tran vgate find v(xdut.gate_az) at=10.15n > /dev/null
+meas tran iamp find i(vamp) at=10.15n > /dev/null
 let supplyv = v(vdd)[0]
 let vazv = (vin_p + vin_n)/2
-let vdsv = vtail - vfoot
+let vdsv = vsink
+let tailv = -iamp
 set supply = "$&supplyv"
 set vaz = "$&vazv"
 set tail_vds = "$&vdsv"
 set vgate = "$&vgate"
+set tail = "$&tailv"
 alterparam vcm = $vaz
 
 * search with auto-zero; an end that never moved means no flip inside the range
@@ -178,6 +183,8 @@ if $fails = 0
   echo "offset_mv = $&offset_mv"
   echo "raw_offset_mv = $&raw_offset_mv"
   echo "tail_vds_mv = $&tail_vds_mv"
+  let tail_ua = $tail*1e6
+  echo "tail_ua = $&tail_ua"
   echo "sa_overdrive_mv = $&sa_overdrive_mv"
   echo "az_switch_overdrive_mv = $&az_switch_overdrive_mv"
 else

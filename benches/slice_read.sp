@@ -11,7 +11,10 @@ slice_read: one sense slice on 16-cell columns reads a 25 mV split after a write
 .param late=1.4n
 .csparam half={vdd/2}
 
-vslice vdd_slice 0 {vdd}
+* amplifier pin, precharge pin and bias on sources of their own, so that each energy is read apart
+vamp vdd_amp 0 {vdd}
+vprecharge vdd_pre 0 {vdd}
+vreference vdd_ref 0 {vdd}
 vcell vdd_cell 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
@@ -66,7 +69,7 @@ vwl wl_src 0 pwl(0 0 {s1+late+0.3n} 0 {s1+late+0.3n+edge} {vdd} {s1+late+2.2n} {
 rwl wl_src wl_test 200
 cwl wl_test 0 20f
 vwloff wl_off 0 0
-rbias_en bias_en vdd_slice 1k
+rbias_en bias_en vdd_bench 1k
 
 * bitline wire
 cbl0 bl0 0 8f
@@ -79,9 +82,9 @@ cbl3 bl3 0 8f
 cblb3 blb3 0 8f
 
 * slice, its bias, and the next stage on q
-xbias bias_en vbias vdd_slice 0 bias
+xbias bias_en vbias vdd_ref 0 bias
 cvbias vbias 0 20f
-xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pre_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 wdata wde iso az_n sae vbias q vdd_slice vdd_slice 0 sense_slice
+xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pre_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 wdata wde iso az_n sae vbias q vdd_amp vdd_pre 0 sense_slice
 cq q 0 15f
 xqp qn q vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqn qn q 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -91,7 +94,7 @@ xqn qn q 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1
 
 .control
 set num_threads=1
-save v(bl0) v(blb0) v(bl1) v(blb1) v(sae) v(q)
+save v(bl0) v(blb0) v(bl1) v(blb1) v(sae) v(q) v(xdut.xsa.out_p) v(xdut.xsa.out_n) i(vamp) i(vreference)
 let target = 24e-3
 let peak = vector(2)
 let split = vector(2)
@@ -161,6 +164,33 @@ if done = 1
   let split_mv = (split[0] + split[1] + abs(split[0] - split[1])) / 2 * 1e3
   let peak_mv = (peak[0] + peak[1] + abs(peak[0] - peak[1])) / 2 * 1e3
   print read_errors split_mv peak_mv
+
+  * preamplifier outputs against the supply, over both read frames
+  let out_high = max(v(xdut.xsa.out_p), v(xdut.xsa.out_n))
+  let high1 = -1
+  let high0 = -1
+  meas tran high1 max out_high from=17n to=25n
+  meas tran high0 max out_high from=33n to=41n
+
+  * energy of each read frame, from the amplifier pin and from the bias
+  let amp_current = -i(vamp)
+  let ref_current = -i(vreference)
+  let amp1 = -1
+  let amp0 = -1
+  let ref1 = -1
+  let ref0 = -1
+  meas tran amp1 integ amp_current from=17n to=25n
+  meas tran amp0 integ amp_current from=33n to=41n
+  meas tran ref1 integ ref_current from=17n to=25n
+  meas tran ref0 integ ref_current from=33n to=41n
+
+  if high1 gt half & high0 gt half & amp1 gt 0 & amp0 gt 0 & ref1 gt 0 & ref0 gt 0
+    let preamp_peak_v = max(high1, high0)
+    let preamp_overshoot_v = max(preamp_peak_v - 2 * half, 0)
+    let amp_energy_fj = (amp1 + amp0) * half * 1e15
+    let bias_energy_fj = (ref1 + ref0) * half * 1e15
+    print preamp_overshoot_v preamp_peak_v amp_energy_fj bias_energy_fj
+  end
 end
 .endc
 .end
