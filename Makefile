@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all macro test pytest signoff pending generated clean python
+.PHONY: all macro test pytest signoff pending generated clean python runtime-study
 
 all: seq_cosim
 
@@ -35,6 +35,10 @@ signoff: all python
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# macro_pattern's options against ngspice's default tolerances on a short march
+runtime-study: all python
+	$(PYTHON) scripts/runtime_study.py --corner $(or $(CORNER),tt)
 
 # typed-out netlists and stimuli, committed beside their generators
 generated:
