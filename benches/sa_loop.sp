@@ -40,8 +40,8 @@ rsae sae_s sae 1k
 rforce xdut.gate_az gforce {rf}
 vforce gforce 0 {vgf}
 
-* the tail latch holds either state while auto-zero is open, so the open-loop run holds it on
-rforce_tail xdut.tail_en tforce {rft}
+* the enable keeper holds either state while auto-zero is open, so the open-loop run holds it on
+rforce_tail xdut.sa_en tforce {rft}
 vforce_tail tforce 0 {vdd}
 
 * loop break: the cell's own switches are held open and a copy of each, at the
@@ -49,12 +49,12 @@ vforce_tail tforce 0 {vdd}
 * the copies must have the size of the cell's switches.
 vrepg rep_g 0 {vrg}
 rrp_o xdut.out_n rp_o {rrep}
-xrep_p rp_o rep_g rp_x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_p rp_o rep_g rp_x vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 vtp rp_x rp_y dc 0 ac {1-run}
 itp 0 rp_x dc 0 ac {run}
 rrp_i rp_y xdut.in_p {rrep}
 rrn_o xdut.out_p rn_o {rrep}
-xrep_n rn_o rep_g rn_x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_n rn_o rep_g rn_x vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 vtn rn_x rn_y dc 0 ac {run-1}
 itn 0 rn_x dc 0 ac {-run}
 rrn_i rn_y xdut.in_n {rrep}
@@ -70,7 +70,7 @@ xrtest rtest 0 0 sky130_fd_pr__res_high_po_0p35 l=29
 itest 0 rtest dc 1u ac 0
 
 * state at the end of a read: tail off, outputs high, inputs kicked 20 mV apart
-.ic v(xdut.tail_en)={ict} v(xdut.tail_off)={vdd-ict} v(xdut.out_p)={ico} v(xdut.out_n)={ico}
+.ic v(xdut.sa_en)={ict} v(xdut.sa_hold)={vdd-ict} v(xdut.out_p)={ico} v(xdut.out_n)={ico}
 .ic v(xdut.in_p)={icp} v(xdut.in_n)={icn} v(xdut.gate_az)={icg}
 .ic v(xdut.s_a)={vdd} v(xdut.s_b)={vdd} v(xdut.q_int)=0 v(xdut.q_b)={vdd}
 
@@ -83,6 +83,11 @@ tran 20p 8n
 let supplyv = v(vdd)[0]
 set supply = "$&supplyv"
 let diff = v(xdut.in_p) - v(xdut.in_n)
+let d0 = 1e99
+let dfin = 1e99
+let taz = 1e99
+let vgate_on = 1e99
+let td = 1e99
 meas tran d0 find diff at=0.4n > /dev/null
 meas tran dfin find diff at=7.9n > /dev/null
 meas tran taz when v(az_n)=$supply/2 fall=1 > /dev/null
@@ -91,13 +96,18 @@ let derr = abs(diff - dfin)
 let dtol = 0.01*abs(d0 - dfin)
 set dtol = "$&dtol"
 meas tran td when derr=$dtol fall=last > /dev/null
+if d0 = 1e99 | dfin = 1e99 | taz = 1e99 | vgate_on = 1e99 | td = 1e99
+  set fails = 1
+end
 let settle = td - taz
 set settle = "$&settle"
 set vgate_on = "$&vgate_on"
 
-* loop gain by double injection at the copied switches
+* loop gain by double injection at the copied switches; the switch gates are forced open, so the
+* enable that they set is forced on
 alterparam az0 = 0
 alterparam rf = 1
+alterparam rft = 1
 alterparam vgf = $supply
 alterparam rrep = 1
 alterparam vrg = $vgate_on
@@ -114,13 +124,19 @@ let d2 = (v(rp_x) - v(rn_x))/2
 let t = -1/(1 - 1/(2*(ac1.a1*d2 - ac1.d1*a2) + ac1.d1 + a2))
 let tmag = mag(t)
 let tphase = cph(t)*180/pi
+let fcross = 1e99
+let phcross = 1e99
 meas ac fcross when tmag=1 fall=1 > /dev/null
 meas ac phcross find tphase at=fcross > /dev/null
+if fcross = 1e99 | phcross = 1e99
+  set fails = 1
+end
 let pm = 180 + phcross
 set pm = "$&pm"
 
 * sampled noise: loop closed through the cell's own switches, 1 MHz to 100 GHz
 alterparam rrep = 1e12
+alterparam rft = 1e12
 alterparam vgf = $vgate_on
 reset
 op
@@ -186,6 +202,11 @@ alterparam ict = $supply
 reset
 tran 50p 60n
 let cmw = (v(xdut.in_p) + v(xdut.in_n))/2
+let ten = 1e99
+let vbfin = 1e99
+let cmfin = 1e99
+let tvb = 1e99
+let tcm = 1e99
 meas tran ten when v(bias_en)=$supply/2 rise=1 > /dev/null
 meas tran vbfin find v(vbias) at=59.9n > /dev/null
 meas tran cmfin find cmw at=59.9n > /dev/null
@@ -197,6 +218,9 @@ set vbtol = "$&vbtol"
 set cmtol = "$&cmtol"
 meas tran tvb when vberr=$vbtol fall=last > /dev/null
 meas tran tcm when cmerr=$cmtol fall=last > /dev/null
+if ten = 1e99 | vbfin = 1e99 | cmfin = 1e99 | tvb = 1e99 | tcm = 1e99
+  set fails = 1
+end
 let wake = tvb - ten
 set twake_bias = "$&tvb"
 set twake_cm = "$&tcm"
@@ -215,7 +239,7 @@ if $fails = 0
   let wake_ns = $wake*1e9
   echo "wake_ns = $&wake_ns"
 else
-  echo "poly resistor noise check failed"
+  echo "a measurement or the poly resistor noise check failed"
 end
 .endc
 .end

@@ -69,7 +69,7 @@ vrep_pd rep_ps rep_pd 0.05
 erep_pg rep_pg rep_ps rep_ng 0 -1
 
 * latches start in their idle states
-.ic v(xdut.s_a)={vdd} v(xdut.s_b)={vdd} v(xdut.q_int)=0 v(xdut.q_b)={vdd} v(xdut.tail_off)=0 v(xdut.tail_en)={vdd}
+.ic v(xdut.s_a)={vdd} v(xdut.s_b)={vdd} v(xdut.q_int)=0 v(xdut.q_b)={vdd} v(xdut.sa_en)={vdd} v(xdut.sa_hold)=0
 .ic v(xdut.in_p)={vcm} v(xdut.in_n)={vcm}
 
 .control
@@ -78,11 +78,19 @@ set fails = 0
 
 * auto-zero point and headroom, from a frame with no split
 tran 50p 13.2n
+let vin_p = 1e99
+let vin_n = 1e99
+let vsink = 1e99
+let vgate = 1e99
+let iamp = 1e99
 meas tran vin_p find v(xdut.in_p) at=10.15n > /dev/null
 meas tran vin_n find v(xdut.in_n) at=10.15n > /dev/null
 meas tran vsink find v(xdut.sink) at=10.15n > /dev/null
 meas tran vgate find v(xdut.gate_az) at=10.15n > /dev/null
 meas tran iamp find i(vamp) at=10.15n > /dev/null
+if vin_p = 1e99 | vin_n = 1e99 | vsink = 1e99 | vgate = 1e99 | iamp = 1e99
+  set fails = 1
+end
 let supplyv = v(vdd)[0]
 let vazv = (vin_p + vin_n)/2
 let vdsv = vsink
@@ -103,7 +111,11 @@ repeat 11
   alterparam split = $mid
   reset
   tran 50p 13.2n
+  let qv = 1e99
   meas tran qv find v(q) at=13.1n > /dev/null
+  if qv = 1e99
+    set fails = 1
+  end
   if qv > $supply/2
     set hi = "$mid"
   else
@@ -122,22 +134,40 @@ alterparam split = $mid
 reset
 tran 50p 13.2n
 let dsplit = v(dl) - v(dlb)
+let offsetv = 1e99
 meas tran offsetv find dsplit at=12.2n > /dev/null
+if offsetv = 1e99
+  set fails = 1
+end
 set offset = "$&offsetv"
 
 * thresholds by maximum-gm extrapolation at 50 mV drain bias
 let gmn = deriv(-i(vrep_nd))*13e-9/$supply
+let tn = 1e99
+let gmnv = 1e99
+let vgn = 1e99
+let idn = 1e99
 meas tran tn max_at gmn from=0.5n to=12.5n > /dev/null
 meas tran gmnv find gmn at=tn > /dev/null
 meas tran vgn find v(rep_ng) at=tn > /dev/null
 meas tran idn find i(vrep_nd) at=tn > /dev/null
+if tn = 1e99 | gmnv = 1e99 | vgn = 1e99 | idn = 1e99
+  set fails = 1
+end
 let vth_sa = vgn + idn/gmnv - 0.025
 let gmp = deriv(-i(vrep_ps))*13e-9/$supply
+let tp = 1e99
+let gmpv = 1e99
+let vsgp = 1e99
+let idp = 1e99
 meas tran tp max_at gmp from=0.5n to=12.5n > /dev/null
 meas tran gmpv find gmp at=tp > /dev/null
 meas tran vsgp find v(rep_ng) at=tp > /dev/null
 let idpv = -i(vrep_ps)
 meas tran idp find idpv at=tp > /dev/null
+if tp = 1e99 | gmpv = 1e99 | vsgp = 1e99 | idp = 1e99
+  set fails = 1
+end
 let vth_sw = vsgp - idp/gmpv - 0.025
 set vth_sa = "$&vth_sa"
 set vth_sw = "$&vth_sw"
@@ -152,7 +182,11 @@ repeat 10
   alterparam split = $mid
   reset
   tran 50p 13.2n
+  let qv = 1e99
   meas tran qv find v(q) at=13.1n > /dev/null
+  if qv = 1e99
+    set fails = 1
+  end
   if qv > $supply/2
     set hi = "$mid"
   else
@@ -171,7 +205,11 @@ alterparam split = $mid
 reset
 tran 50p 13.2n
 let dsplit = v(dl) - v(dlb)
+let rawv = 1e99
 meas tran rawv find dsplit at=12.2n > /dev/null
+if rawv = 1e99
+  set fails = 1
+end
 set raw = "$&rawv"
 
 if $fails = 0
@@ -188,7 +226,7 @@ if $fails = 0
   echo "sa_overdrive_mv = $&sa_overdrive_mv"
   echo "az_switch_overdrive_mv = $&az_switch_overdrive_mv"
 else
-  echo "trim search did not bracket the flip"
+  echo "a measurement failed or a trim search did not bracket the flip"
 end
 .endc
 .end

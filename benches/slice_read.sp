@@ -90,8 +90,10 @@ cq q 0 15f
 xqp qn q vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqn qn q 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* the tested cells start opposite to what is written into them
+* the tested cells start opposite to what is written into them, and q starts at 0, so that
+* both reads move q as every read of the macro's march does
 .ic v(xc0_0.q)=0 v(xc0_0.qb)={vdd} v(xc1_0.q)={vdd} v(xc1_0.qb)=0
+.ic v(xdut.xsa.q_int)=0 v(xdut.xsa.q_b)={vdd}
 
 .control
 set num_threads=1

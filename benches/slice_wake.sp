@@ -118,11 +118,17 @@ end
 
 if done = 1
   * q must still hold its 0 just before sense enable (52.5 ns) and show the 1 before the frame ends
+  let q_before = -1
+  let q_read = -1
   meas tran q_before find v(q) at=52.4n
   meas tran q_read find v(q) at=56.8n
-  let wake_errors = (q_before gt half) + (q_read lt half)
-  let wake_split_mv = split * 1e3
-  print wake_errors wake_split_mv
+  if q_before = -1 | q_read = -1
+    echo "q was not measured"
+  else
+    let wake_errors = (q_before gt half) + (q_read lt half)
+    let wake_split_mv = split * 1e3
+    print wake_errors wake_split_mv
+  end
 end
 .endc
 .end
