@@ -84,8 +84,8 @@ cseln3_slices sel_n3 0 9f
 
 * read timer and decoder with their wires
 xtimer wl_en wde wl_en_n rbl dwl vdd_tim 0 read_timer
-crbl rbl 0 8f
-cdwl dwl 0 5f
+crbl rbl 0 2f
+cdwl dwl 0 3f
 cwl_en wl_en 0 10f
 xdec row0 row1 row2 row3 wl_en_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_dec 0 row_decoder
 cwl_en_n wl_en_n 0 10f

@@ -27,8 +27,8 @@ cwdata3 wdata3 vss 5f
 * read timer and decoder
 xtimer wl_en wde wl_en_n rbl dwl vdd_decoder vss read_timer
 cwl_en wl_en vss 10f
-crbl rbl vss 8f
-cdwl dwl vss 5f
+crbl rbl vss 2f
+cdwl dwl vss 3f
 xdec row0 row1 row2 row3 wl_en_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder vss row_decoder
 cwl_en_n wl_en_n vss 10f
 crow0 row0 vss 5f

@@ -17,16 +17,16 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 * row nor and word-line driver
 * enable_n sits next to the output in the pmos stack because it switches last.
 .subckt row_decoder_row low_n high_n enable_n wl vdd vss
-xplow stack1 low_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ three in series
-xphigh stack2 high_n stack1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ three in series
-xpenable select enable_n stack2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ three in series
+xplow stack1 low_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series, sized to the smaller buffer
+xphigh stack2 high_n stack1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series, sized to the smaller buffer
+xpenable select enable_n stack2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series, sized to the smaller buffer
 xnlow select low_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, in parallel
 xnhigh select high_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, in parallel
 xnenable select enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, in parallel
-xpbuffer wl_n select vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of four into the driver
-xnbuffer wl_n select vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of four into the driver
-xpdriver wl wl_n vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 32 long pass gates and 20 fF of wire; l 0.2 because 15 idle rows leak through it at ff_hot
-xndriver wl wl_n vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast word-line fall ends the read
+xpbuffer wl_n select vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout of four into the driver
+xnbuffer wl_n select vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ fanout of four into the driver
+xpdriver wl wl_n vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 pass gates of l 1.0 and 20 fF of wire; l 0.2 because 15 idle rows leak through it at ff_hot
+xndriver wl wl_n vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the pmos, for a fast word-line fall that ends the read
 .ends row_decoder_row
 
 .subckt row_decoder a0 a1 a2 a3 wl_en_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
