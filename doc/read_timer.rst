@@ -304,4 +304,4 @@ read_timing puts the decoder, the timer and the slice's precharge on supplies of
 
 The word line still takes most of the decoder's share. Its 16 pass gates with a channel hold about a third less gate area than with the 1.5 um gate, and the stop nand's share is mostly the enable line to the 16 row nors.
 
-The whole macro, ``signoff sim signoff/fagus.toml macro_pattern --corner tt``, read all 512 bits correctly with access_ns = 3.912 and printed energy_pj = 4.119, of which the decoder and timer supply drew 0.553 pJ and the precharge 0.356 pJ per read. Before these changes the same run gave 0.828 pJ and 0.314 pJ of 4.358 pJ. The bitlines' share rose because the split now reaches about 280 mV at tt before the word line falls. The intermediate design with the 4 um stop pmos gave 0.554 pJ for the decoder and timer and 0.244 pJ for the precharge, of 4.019 pJ, but too little split margin at sf_cold. macro_pattern was not run at ss_cold with the final circuit. The other corners of macro_pattern were not run with this cell and timer.
+The whole macro, ``signoff sim signoff/fagus.toml macro_pattern --corner tt``, read all 512 bits correctly with access_ns = 3.912 and printed energy_pj = 4.119, of which the decoder and timer supply drew 0.553 pJ and the precharge 0.356 pJ per read. Before these changes the same run gave 0.828 pJ and 0.314 pJ of 4.358 pJ. The bitlines' share rose because the split now reaches about 280 mV at tt before the word line falls. The intermediate design with the 4 um stop pmos gave 0.554 pJ for the decoder and timer and 0.244 pJ for the precharge, of 4.019 pJ, but too little split margin at sf_cold. At ss_cold it read 512 bits correctly with access_ns = 4.124. The other corners of macro_pattern were not run with this cell and timer.

@@ -36,5 +36,7 @@ lowest then gave 170.7 to 180.9 mV instead of 83.5 to 93.5 mV, and the two
 highest 281.4 and 307.4 mV instead of 171.0 and 200.8 mV. At tt without
 mismatch the swing rose to 228.2 mV and the decoder and timer together stayed
 at 529 fJ, since the narrower pmos loads the replica line and the enable line
-less. The signoff runs of the final circuit are given in the read timer's
-documentation.
+less. With the final circuit, ``signoff sim signoff/fagus.toml read_timing
+--corner sf_cold --samples 20`` gave 170.7 to 281.4 mV with a sigma of 32.0 mV,
+so 123.4 mV at mean minus 3 sigma. The wider split costs bitline energy, which
+the read timer's documentation gives.
