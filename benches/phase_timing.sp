@@ -54,7 +54,7 @@ cq3 q3 0 20f
 set num_threads=1
 save v(sel_in1_src) v(az_n_in_src) v(pre_n_in_src) v(wl_en_in_src) v(sae_in_src) v(iso_in_src) v(wde_in_src)
 save v(xcore.sel1) v(xcore.sel_n1) v(xcore.az_n) v(xcore.pre_n) v(xcore.wl_en) v(xcore.wl1) v(xcore.sae)
-save v(xcore.iso) v(xcore.wde) v(vdd_phase) i(vphase)
+save v(xcore.iso) v(xcore.wde) v(xcore.sel0) v(vdd_phase) i(vphase)
 
 * a measure that fails keeps this value, and the check below refuses it
 let missing = -1
@@ -76,16 +76,17 @@ let wl_rise_write = missing
 let wde_fall = missing
 let iso_fall = missing
 let read_energy = missing
+let write_energy = missing
+let read_sel_max = missing
 
 option klu
-tran 20p 18n
+tran 20p 19n
 
 * delays from the sequencer output at half supply to the phase net at half supply
 meas tran az_rise trig v(az_n_in_src) val=$&half rise=1 targ v(xcore.az_n) val=$&half rise=1
 meas tran pre_rise trig v(pre_n_in_src) val=$&half rise=1 targ v(xcore.pre_n) val=$&half rise=1
 meas tran wl_en_rise trig v(wl_en_in_src) val=$&half rise=1 targ v(xcore.wl_en) val=$&half rise=1
 meas tran wl_rise trig v(wl_en_in_src) val=$&half rise=1 targ v(xcore.wl1) val=$&half rise=1
-meas tran sel_rise trig v(sel_in1_src) val=$&half rise=1 targ v(xcore.sel1) val=$&half rise=1
 meas tran sel_n_fall trig v(sel_in1_src) val=$&half rise=1 targ v(xcore.sel_n1) val=$&half fall=1
 meas tran sae_rise trig v(sae_in_src) val=$&half rise=1 targ v(xcore.sae) val=$&half rise=1
 meas tran wl_en_fall trig v(wl_en_in_src) val=$&half fall=1 targ v(xcore.wl_en) val=$&half fall=1
@@ -93,15 +94,21 @@ meas tran sae_fall trig v(sae_in_src) val=$&half fall=1 targ v(xcore.sae) val=$&
 meas tran pre_fall trig v(pre_n_in_src) val=$&half fall=1 targ v(xcore.pre_n) val=$&half fall=1
 meas tran az_fall trig v(az_n_in_src) val=$&half fall=1 targ v(xcore.az_n) val=$&half fall=1
 meas tran iso_rise trig v(iso_in_src) val=$&half rise=1 targ v(xcore.iso) val=$&half rise=1
+meas tran sel_rise trig v(iso_in_src) val=$&half rise=1 targ v(xcore.sel1) val=$&half rise=1
 meas tran pre_rise_write trig v(pre_n_in_src) val=$&half rise=2 targ v(xcore.pre_n) val=$&half rise=2
 meas tran wde_rise trig v(wde_in_src) val=$&half rise=1 targ v(xcore.wde) val=$&half rise=1
 meas tran wl_rise_write trig v(wl_en_in_src) val=$&half rise=2 targ v(xcore.wl1) val=$&half rise=2
 meas tran wde_fall trig v(wde_in_src) val=$&half fall=1 targ v(xcore.wde) val=$&half fall=1
 meas tran iso_fall trig v(iso_in_src) val=$&half fall=1 targ v(xcore.iso) val=$&half fall=1
 
-* energy of the read frame
+* the nmos column selects stay off through the read frame
+let sel_pair = max(v(xcore.sel0), v(xcore.sel1))
+meas tran read_sel_max max sel_pair from=3n to=11n
+
+* energy of each frame
 let phase_power = -v(vdd_phase) * i(vphase)
 meas tran read_energy integ phase_power from=3n to=11n
+meas tran write_energy integ phase_power from=11n to=19n
 
 let delays = vector(17)
 let delays[0] = az_rise
@@ -121,7 +128,7 @@ let delays[13] = wde_rise
 let delays[14] = wl_rise_write
 let delays[15] = wde_fall
 let delays[16] = iso_fall
-if vecmin(delays) > 0 & read_energy > 0
+if vecmin(delays) > 0 & read_energy > 0 & write_energy > 0 & read_sel_max > -0.5
   let az_rise_ns = az_rise * 1e9
   let pre_rise_ns = pre_rise * 1e9
   let wl_rise_ns = wl_rise * 1e9
@@ -146,12 +153,16 @@ if vecmin(delays) > 0 & read_energy > 0
   let gaps[1] = wde_rise - pre_rise_write
   let gaps[2] = wl_rise_write - pre_rise_write
   let write_order_ps = vecmin(gaps) * 1e12
+  * iso_in and wde_in leave on the same edge, so their delays subtract
+  let write_select_ps = (wde_rise - sel_rise) * 1e12
+  let read_sel_mv = read_sel_max * 1e3
   let phase_read_pj = read_energy * 1e12
+  let phase_write_pj = write_energy * 1e12
   print az_rise_ns pre_rise_ns wl_en_rise_ns wl_rise_ns sel_rise_ns sel_n_fall_ns sae_rise_ns
   print wl_en_fall_ns sae_fall_ns pre_fall_ns az_fall_ns iso_rise_ns wde_rise_ns wde_fall_ns iso_fall_ns
-  print read_order_ps write_order_ps phase_read_pj
+  print read_order_ps write_order_ps write_select_ps read_sel_mv phase_read_pj phase_write_pj
 else
-  echo "phase_timing: a delay or the read energy was not measured"
+  echo "phase_timing: a delay or a frame energy was not measured"
 end
 .endc
 .end

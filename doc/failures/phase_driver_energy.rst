@@ -188,3 +188,160 @@ quotes because every block now has its own supply.
 The phase drivers still miss their 0.6 pJ line by about 0.5 pJ. The best
 figure is this 1.12 pJ, and the reason is the loads above, which the drivers
 cannot change. standby_ua at ff_hot stayed at 21.67 uA.
+
+Loads cut
+---------
+
+The resized drivers left energy_phase_pj at 1.097 pJ on the pattern at tt
+against the 0.75 pJ that the phase drivers may take of a 3.3 pJ read. The
+cut was then made in the loads, and the stages before them followed.
+
+Column selects. A read near the supply passes through the mux pmos alone, so
+the nmos select of a column is raised only while iso is high. Each sel input
+stage became a nand of sel_in and iso_in, with iso next to the output so
+that a read's select edge moves almost no charge. A read that changes its
+column now switches two sel_n lines and no sel line. The sel and sel_n
+loads are unchanged. The sel_n output stage went from 1/2.4 um to 0.8/1.8 um
+and its middle stage from 0.42/1 um to 0.42/0.6 um.
+
+Precharge. The pull-ups went from 1.5 um to 0.6 um and the equalizer from
+1.0 um to 0.42 um, which takes pre_n from 99 fF to about 58 fF (26 um of
+gates and 30 fF of estimated wire). A read leaves 0.2 to 0.3 V on the
+bitlines, and the half-selected columns of a written row fall to about 0 V,
+which 0.6 um still restores in the 2 ns before auto-zero at ss_cold. The
+written column and the data lines are restored by a pulse in the write
+driver instead. From the fall of wde, three inverters at l = 1 um hold a
+nand low for 1.0 ns at ff_hot to 1.7 ns at ss_cold, and that pulse turns on
+a 1 um pmos from each data line to the supply. wde is low in every read, so
+the pulse never fires there. Its devices are at the end of write_driver, so
+that the mismatch draw of every other device is unchanged. The pre_n driver
+went to 1.4/3.2 um with its third stage at the minimum.
+
+Other stages. The auto-zero output stage went from 2/4 um to 1.5/3 um, the
+sense-enable pull-up from 10 um to 7 um and its pull-down from 2 um to
+1.2 um, the row outputs from 0.6/1.4 um to 0.42/1 um, and the five delay
+stages of wl_en to 0.42 um pmos, which leaves the rising delay as it was and
+slows only the write's word-line fall. The wde output stage went from
+1.2/2.6 um to 0.9/2.0 um, so that wde still rises after the slower
+precharge release. Every PMOS keeps its length.
+
+Results
+-------
+
+``signoff sim signoff/fagus.toml phase_timing --corner C`` with the final
+drivers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - read_order_ps
+     - write_order_ps
+     - sae_rise_ns
+     - phase_read_pj
+     - read_sel_mv
+   * - tt
+     - 163.1
+     - 91.4
+     - 0.091
+     - 0.795
+     - 1.97
+   * - ss_cold
+     - 257.6
+     - 114.6
+     - 0.127
+     - 0.632
+     - 1.15
+   * - ff_hot
+     - 119.3
+     - 77.2
+     - 0.071
+     - 1.004
+     - 2.89
+   * - sf_cold
+     - 243.6
+     - 140.8
+     - 0.121
+     - 0.610
+     - 0.99
+   * - fs_hot
+     - 182.7
+     - 86.2
+     - 0.103
+     - 0.669
+     - 2.36
+
+The same read frame took 1.174 pJ at tt with the drivers of the resized cut.
+read_sel_mv is the highest voltage on the nmos selects through the read
+frame, and write_select_ps, at least 189 ps (ff_hot), is the lead of a
+write's nmos select on wde. The row read_select_off holds the first below
+100 mV and the row write_select_order holds the second above 0.
+
+On the pattern at tt (``signoff sim signoff/fagus.toml macro_pattern --corner
+tt``) energy_phase_pj went from 1.097 pJ to 0.743 pJ and energy_pj from
+4.358 pJ to 3.997 pJ, with 512 correct bits and an access of 3.938 ns.
+energy_precharge_pj stayed at 0.315 pJ. At ss_cold the same bench gave 512
+correct bits and an access of 4.182 ns.
+
+The slower wde and the lighter wl_en chain move the write's replica
+bitline. ``signoff sim signoff/fagus.toml read_timing --corner ff_hot
+--samples 0`` gave write_rbl_min_v = 1.911 V of 1.98 V, where the resized
+cut's figure was 1.958 V, and 1.599 V of 1.62 V at fs_hot. The replica
+bitline is still far above the nand's trip point.
+
+Slice checks
+------------
+
+``signoff sim signoff/fagus.toml slice_read --corner C`` with its 40 seeds
+gave no read error at any of the five corners, read_split from 23.85 to
+24.79 mV and preamp_overshoot at most 0.132 V (ss_cold). That bench still
+drives the nmos selects high through the read frames. A copy of it under
+build/, not committed, with the nmos selects high only while iso is high,
+gave no read error over 40 seeds at ss_cold (read_split at most 24.07 mV)
+and over 10 seeds at the other corners run (see below).
+
+sa_offset applies a full-swing write of the same bit before the frame, so
+it shows a restore that is too slow. ``signoff sim signoff/fagus.toml
+sa_offset --corner C``, 40 seeds, sigma of the offset in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - resized cut
+     - loads cut
+   * - tt
+     - 1.987
+     - 2.057
+   * - ss_cold
+     - 1.986
+     - 2.071
+   * - ff_hot
+     - 2.129
+     - 2.173
+   * - sf_cold
+     - 1.891
+     - 1.964
+   * - fs_hot
+     - 2.686
+     - 2.770
+
+The sigma rose by 0.04 to 0.09 mV at every corner, on the same seeds, while
+the offset before compensation stayed between 8.86 and 9.32 mV. The rise
+was not traced to its cause in this round. The smaller pull-ups and the
+recovery pulse leave a few mV on the data lines when auto-zero closes in
+a scratch restore deck (not committed), so the restore is the first
+suspect, and pull-ups of 0.8 um are the first thing to try.
+
+``signoff sim signoff/fagus.toml macro_standby --corner ff_hot`` gave
+standby_ua = 6.395, where the tree before these changes gave 6.769.
+
+Open items
+----------
+
+The phase drivers now take 0.743 pJ of a read at tt. Most of what is left is
+in the loads. Of the 40 fF on sae, 20 fF is estimated wire and about 14 fF
+is the gates of the amplifiers' four sense-enable reset pmos each, which the
+amplifier's own reset on its decision could replace if that reset were held
+until sense enable rises. The estimated wires are 20 fF on az_n, 30 fF on
+pre_n and 15 fF on each select, and the drawn slice will settle them.
