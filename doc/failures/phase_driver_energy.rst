@@ -298,7 +298,12 @@ gave no read error at any of the five corners, read_split from 23.85 to
 drives the nmos selects high through the read frames. A copy of it under
 build/, not committed, with the nmos selects high only while iso is high,
 gave no read error over 40 seeds at ss_cold (read_split at most 24.07 mV)
-and over 10 seeds at the other corners run (see below).
+and over 10 seeds at fs_hot and sf_cold. It was not run at tt or ff_hot.
+read_timing and macro_pattern drive the selects from the phase drivers, so
+their reads pass through the pmos alone. ``signoff sim signoff/fagus.toml
+read_timing --corner C`` with 20 seeds gave a least normal_split of
+184.9 mV at ss_cold, 155.0 mV at sf_cold and 146.6 mV at ff_hot. Its least
+write_rbl_min_v at ff_hot over those seeds was 1.670 V.
 
 sa_offset applies a full-swing write of the same bit before the frame, so
 it shows a restore that is too slow. ``signoff sim signoff/fagus.toml
