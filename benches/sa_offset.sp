@@ -39,11 +39,13 @@ vaz az_s 0 pwl(0 {vdd} 0.2n {vdd} {0.2n+edge} {azhold*vdd} {s+ph} {azhold*vdd} {
 vpre pre_s 0 pwl(0 0 {s-8n+ph} 0 {s-8n+ph+edge} {vdd} {s-4n+ph} {vdd} {s-4n+ph+edge} 0 {s+ph} 0 {s+ph+edge} {vdd})
 vwde wde_s 0 pwl(0 0 {s-8n+ph} 0 {s-8n+ph+edge} {vdd} {s-4n+ph} {vdd} {s-4n+ph+edge} 0)
 viso iso_s 0 pwl(0 0 {s-8n+ph} 0 {s-8n+ph+edge} {vdd} {s-2n+ph} {vdd} {s-2n+ph+edge} 0)
-vsel0 sel0_s 0 pwl(0 0 {s+ph} 0 {s+ph+edge} {vdd})
-vsel1 sel1_s 0 pwl(0 {vdd} {s+ph} {vdd} {s+ph+edge} 0)
 vsae sae_s 0 pwl(0 0 {s+tsae} 0 {s+tsae+edge} {vdd})
-esel_n0 sel_n0_s 0 vdd sel0_s 1
-esel_n1 sel_n1_s 0 vdd sel1_s 1
+
+* the nmos select rises only with iso, as the phase drivers raise it, so the read passes the pmos alone
+vsel0 sel0_s 0 0
+vsel1 sel1_s 0 pwl(0 0 {s-8n+ph} 0 {s-8n+ph+edge} {vdd} {s-2n+ph} {vdd} {s-2n+ph+edge} 0)
+vsel_n0 sel_n0_s 0 pwl(0 {vdd} {s+ph} {vdd} {s+ph+edge} 0)
+vsel_n1 sel_n1_s 0 pwl(0 0 {s+ph} 0 {s+ph+edge} {vdd})
 raz az_s az_n 1k
 rpre pre_s pre_n 1k
 rwde wde_s wde 1k

@@ -41,10 +41,12 @@ vsae sae_src 0 pwl(0 0 {s2+late+2.1n} 0 {s2+late+2.1n+edge} {vdd} {s2+late+4n} {
 rsae sae_src sae 1k
 
 * column select: column 3 while idle, then 0, then 1
-vsel0 sel0_src 0 pwl(0 0 {s1+late} 0 {s1+late+edge} {vdd} {s3+late} {vdd} {s3+late+edge} 0)
-vsel1 sel1_src 0 pwl(0 0 {s3+late} 0 {s3+late+edge} {vdd})
+* The phase drivers raise an nmos select only while iso is high, so the reads pass through the
+* mux pmos alone.
+vsel0 sel0_src 0 pwl(0 0 {s1+late} 0 {s1+late+edge} {vdd} {s1+late+6n} {vdd} {s1+late+6n+edge} 0)
+vsel1 sel1_src 0 pwl(0 0 {s3+late} 0 {s3+late+edge} {vdd} {s3+late+6n} {vdd} {s3+late+6n+edge} 0)
 vsel2 sel2_src 0 0
-vsel3 sel3_src 0 pwl(0 {vdd} {s1+late} {vdd} {s1+late+edge} 0)
+vsel3 sel3_src 0 0
 vseln0 seln0_src 0 pwl(0 {vdd} {s1+late} {vdd} {s1+late+edge} 0 {s3+late} 0 {s3+late+edge} {vdd})
 vseln1 seln1_src 0 pwl(0 {vdd} {s3+late} {vdd} {s3+late+edge} 0)
 vseln2 seln2_src 0 {vdd}

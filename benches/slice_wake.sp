@@ -30,7 +30,8 @@ rsae sae_src sae 1k
 riso iso 0 1k
 rwde wde 0 1k
 rwdata wdata 0 1k
-rsel0 sel0 vdd_bench 1k
+* column 0, through the mux pmos alone as in every read
+rsel0 sel0 0 1k
 rsel1 sel1 0 1k
 rsel2 sel2 0 1k
 rsel3 sel3 0 1k

@@ -62,10 +62,10 @@ Times are from the rising edge S that samples the request. The sequencer's outpu
      - Read
      - Write
    * - S
-     - column select switches, auto-zero opens, precharge releases, word line rises
-     - caps isolated, precharge releases, write driver and word line on
+     - column select switches, auto-zero opens, precharge releases, word line rises and the read timer ends it 0.28 to 0.53 ns later
+     - caps isolated, column select switches, precharge releases, write driver and word line on
    * - S + 2 ns
-     - sense enable rises, word line falls
+     - sense enable rises
      - word line falls
    * - S + 4 ns
      - sense enable falls, precharge restarts
@@ -74,7 +74,7 @@ Times are from the rising edge S that samples the request. The sequencer's outpu
      - auto-zero closes on the restored data lines
      - caps reconnect to the restored data lines
 
-Q changes after sense enable, within the read's own frame. Each sense amplifier turns its tail off as soon as its latch has decided and on again when auto-zero closes.
+A read's word line is ended by the read timer once a replica bitline has fallen far enough, so the bitlines move a few hundred millivolts, and a read passes through the column mux's PMOS alone. The NMOS column selects are raised only in writes. Q changes after sense enable, within the read's own frame. Each sense amplifier turns its tail off as soon as its latch has decided and on again when auto-zero closes.
 
 Figures
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading the specification and the plan and working concrete cases through them. Nothing was simulated in either review. The table keeps each case that held, its severity, the fix, and the run that covers it. Where the covering run belongs to a part that is not built yet, the part is named and the case stands on the pending list.
+The plan was reviewed twice before design work and once more after the first transistor cut, by reading the specification and the plan and working concrete cases through them. Nothing was simulated in the reviews. The table keeps each case that held, its severity, the fix, and the run that covers it. Where the covering run belongs to a part that is not built yet, the part is named and the case stands on the pending list.
 
 First review
 ------------
@@ -77,7 +77,7 @@ Second review
      - At ss_cold the PMOS auto-zero switches see about 0.1 V of overdrive at a 1.2 V auto-zero point, so a 1 um switch is near 100 kohm and the loop does not settle in one period.
      - serious
      - A MIM boost capacitor takes the switch gates to about -0.14 V at ss_cold while auto-zero is closed, and only PMOS devices touch the boosted node. The 100 kohm of the case did not appear in the kit's models: a 1 um switch with its gate at 0 V measured about 15.6 kohm at ss_cold. Settling is held up by the data-line resistance instead, and a PMOS equalizer between the two cap bottom plates cut it from 2.9 ns to 2.35 ns at ss_cold, still above 2 ns.
-     - sa_loop az_settle_ns and the project row autozero_settling, which misses at ss_cold and sf_cold and stands on the pending list
+     - sa_loop az_settle_ns and the project row autozero_settling. The boost was removed again when the tails came down (third review, T2): with a lower tail the auto-zero point rose and the unboosted switches, their gates at 0 V, settle within 2 ns at every corner
    * - S2
      - After sleep, one auto-zero frame is too short for the bias reference and the preamplifier common mode to settle at ss_cold, so the first accepted read starts without a stored offset.
      - serious
@@ -98,3 +98,43 @@ Second review
      - moderate
      - Each tail is switched off by its own StrongARM decision, held off by a small latch until auto-zero closes again.
      - macro_pattern energy_pj at tt
+
+Third review
+------------
+
+The third review read the first transistor cut's figures at five corners against the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At tt a cell that sinks 136 uA moves its bitline past 300 mV in about 50 ps, while the read timer needs 150 to 250 ps to end the word line, so a read still swings 0.8 to 1.4 V.
+     - serious
+     - A read timer on a replica bitline ends each read's word line, and a longer pass gate (1.0 um) brings the cell's read current down to about 52 uA at tt, with writes rechecked at sf_cold and fs_hot. That is above the 30 to 40 uA of the fix, because the replica has the same pass gate, so the split hardly moves with the length while the word line's gate load falls with it (Read timer and cell read current).
+     - read_timing (project rows normal_split at ss_cold, sf_cold and ff_hot with 20 seeds, and typical_swing at tt) and macro_pattern's energy_precharge_pj
+   * - T2
+     - At tt the tails, the auto-zero boost and the phase drivers each exceed their budget lines, and the whole read comes to about 4.8 pJ against 3.5 pJ.
+     - serious
+     - Each block has its own supply in macro_pattern, and each budget line is cut by a named circuit change, largest lines first.
+     - macro_pattern's energy figures at tt (energy_pj and one figure a block), with the breakdown in the README
+   * - T3
+     - With every bench of the plan, CI needs 358 to 378 core-minutes against the 240 that 8 cores give in 30 minutes.
+     - serious
+     - A CPU line for every bench, with macro_pattern at most 20 minutes a corner.
+     - macro_pattern's cpu_minutes at every corner in the CI run, and each bench's CPU in the README; the full budget is closed with the offset and retention margins
+   * - T4
+     - The d_cosim sequencer's bridges draw no supply current, so seq_energy_pj cannot come from the macro runs.
+     - moderate
+     - A short SPICE run of the routed sequencer as the kit's cells, seq_power, gives its energy and its slowest clock-to-output.
+     - seq_power, which stands on the pending list until the sequencer has been through its flow
+   * - T5
+     - With the read timer the split rises within a few hundred ps and is then held until sense enable, so the ramp that sa_offset applies no longer matches a read.
+     - serious
+     - sa_offset and slice_offset apply the split with the shape that read_timing records at each corner.
+     - read_timing prints the split at fixed times after the word line rises (split_100ps_mv to split_1000ps_mv); the offset benches take that shape with the offset margin work

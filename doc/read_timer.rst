@@ -131,7 +131,7 @@ Operation
 
 The timer sits between the phase drivers and the decoder, which has no enable inverter of its own. When wl_en rises, its nand pulls wl_en_n low and the addressed word line rises. In the same edge a dummy row, a copy of the decoder's nor, buffer and driver with a sixth of the driver's width, raises the dummy word line onto two replica cells. Each replica cell is the bitcell's pass gate and pull-down with the 0 node held low. The replica bitline carries four cells and 2 fF of wire and is precharged while the dummy row is off. Two cells discharge it, so it falls several times faster than a read bitline, and once it passes the trip point of the nand, wl_en_n rises and the word line falls. The nand's pmos on the replica line is only twice its nmos, so the trip is low enough that the replica's fall, which follows the cell, is a real part of the word line's open time. The stop path is that nand, the row nor, the row buffer and the row driver.
 
-The dummy word line follows wl_en and not the gated enable, so the replica bitline keeps falling after the stop and the word line cannot start again before wl_en falls. In a write, wde keeps the dummy word line low and the replica bitline stays precharged. wde and wl_en leave the phase drivers on the same edge through chains of equal length. At ff_hot the replica bitline fell no lower than 1.956 V of 1.98 V in the write frame (write_rbl_min_v), so wde arrives before the dummy row can move it.
+The dummy word line follows wl_en and not the gated enable, so the replica bitline keeps falling after the stop and the word line cannot start again before wl_en falls. In a write, wde keeps the dummy word line low and the replica bitline stays precharged. wde and wl_en leave the phase drivers on the same edge through chains of six stages, and the wl_en chain's delay stages have weak pull-ups. At ff_hot the replica bitline fell no lower than 1.943 V of 1.98 V in the write frame (write_rbl_min_v), and no lower than 1.775 V over 20 seeds, so wde arrives before the dummy row can move it far.
 
 Choice of the replica
 ---------------------
@@ -256,6 +256,8 @@ With mismatch, ``signoff sim signoff/fagus.toml read_timing --corner CORNER --sa
      - 13.4
      - 134.3
      - 173.9, 6.0
+
+The phase drivers' resize (nmos column selects raised only in writes, smaller precharge devices) was merged after these runs. On the merged circuit ``signoff sim signoff/fagus.toml read_timing --corner ss_cold,sf_cold,ff_hot,tt`` with 20 seeds gave lowest splits of 232.9 mV at ss_cold, 187.6 mV at sf_cold, 166.6 mV at ff_hot and 188.4 mV at tt, and without mismatch splits of 293.5, 270.9, 182.1 and 207.8 mV and a typical swing of 231.9 mV at tt. fs_hot was not rerun.
 
 Energy
 ------

@@ -179,3 +179,44 @@ The same deck took 47.0 and 47.7 CPU minutes at these corners in the CI run
 of commit 1357368, with five macro runs beside the short benches on eight
 cores, so CI's own figure will be higher than these. No run printed a time
 reversal.
+
+Final circuit
+-------------
+
+After the read timer, the sense amplifier's enable keeper and the resized
+phase drivers were merged, ``make runtime-study CORNER=tt`` (the same short
+march, both decks through ``signoff sim`` on two cores) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - bits_correct
+     - access_ns
+     - energy_pj
+     - CPU s
+     - Accepted
+     - Rejected
+     - Iterations
+   * - reference
+     - 40 of 40
+     - 3.9267
+     - 3.1278
+     - 148.6
+     - 3335
+     - 383
+     - 14045
+   * - chosen
+     - 40 of 40
+     - 3.9270
+     - 3.1237
+     - 52.5
+     - 2250
+     - 418
+     - 11128
+
+access_ns moved by +0.008 % and energy_pj by -0.13 %. The whole pattern at
+tt and ss_cold, ``signoff sim signoff/fagus.toml macro_pattern --corner
+tt,ss_cold`` on two cores, took 14.0 and 14.4 CPU minutes. The smaller
+bitline swing did not shorten the run much, because the time points are set
+by the clock's and the phases' edges and not by the bitlines.

@@ -341,6 +341,18 @@ suspect, and pull-ups of 0.8 um are the first thing to try.
 ``signoff sim signoff/fagus.toml macro_standby --corner ff_hot`` gave
 standby_ua = 6.395, where the tree before these changes gave 6.769.
 
+Benches after the merge
+-----------------------
+
+slice_read, sa_offset and slice_wake now raise an nmos select only while iso
+is high, as the phase drivers do, so their reads pass through the pmos alone.
+With the sense amplifier's enable keeper and 17 uA tail merged beside these
+drivers, ``signoff sim signoff/fagus.toml slice_read --corner C`` with 40
+seeds gave no read error at any of the five corners, read_split from 23.40
+to 24.00 mV and preamp_overshoot at most 0.053 V (ss_cold), and sa_offset
+with 40 seeds gave sigmas of 1.93, 1.95, 2.02, 1.87 and 2.56 mV at tt,
+ss_cold, ff_hot, sf_cold and fs_hot.
+
 Open items
 ----------
 

@@ -61,7 +61,7 @@ Use
 
 The project needs `signoff`, the sign-off command of this workplace. It judges the benches against the locked limits, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending.
 
-It also needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Python 3 with numpy, scipy and pytest, and the SKY130 PDK under PDK_ROOT.
+It also needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Python 3 with pip, and the SKY130 PDK under PDK_ROOT. Each make target that runs Python installs the packages in requirements.txt (numpy and pytest) first, so both commands below work alone on a fresh machine.
 
 The main job, the whole macro writing and reading its pattern at the typical corner:
 
@@ -71,7 +71,7 @@ The tests (pytest, then `signoff run` on every configuration in signoff/, then t
 
     make test
 
-`.ci/run` installs the Python packages, builds the sequencer from source and calls `make test`.
+`.ci/run` installs the tools that are missing, builds the sequencer from source and calls `make test`. `make runtime-study CORNER=tt` runs macro_pattern's solver options against ngspice's default tolerances on a short march (design-failure note 'Macro pattern run time').
 
 Layout of the tree
 ------------------
