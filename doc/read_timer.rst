@@ -54,7 +54,7 @@ The 1.0 um pass gate gives more current than the 30 to 40 uA of review case T1. 
 
 That timer had a 4 um stop pmos (design-failure note 'Read timer: split margin at sf_cold with a small replica'). The split hardly moves with the length, while the word line's gate area falls with it, so the 1.0 um gate was kept. The cost is a lower read margin and retention voltage, given below.
 
-The cell was rechecked with 40 seeds at every corner. read_snm is mean minus 3 sigma from ``signoff sim signoff/fagus.toml cell_snm --corner CORNER --samples 40`` at 1.62 V, and retention_slow the same from cell_srrv at 1.8 V. The write is that of read_timing, a full-swing write of 1 through the slice's mux and write driver into a cell holding 0 on a 16-cell column, with ``--samples 40`` at sf_cold and fs_hot. write_ns is the time from the word line's rise to the flip of the cell.
+The cell was rechecked with 40 seeds at every corner. read_snm is mean minus 3 sigma from cell_snm at 1.62 V, and retention_slow the same from cell_srrv at 1.8 V, both from ``signoff run signoff/fagus.toml`` in the CI run of commit 94373cd, which holds the smaller precharge devices of the phase drivers' resize. The write is that of read_timing, a full-swing write of 1 through the slice's mux and write driver into a cell holding 0 on a 16-cell column, with ``--samples 40`` at sf_cold and fs_hot. write_ns is the time from the word line's rise to the flip of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -66,31 +66,31 @@ The cell was rechecked with 40 seeds at every corner. read_snm is mean minus 3 s
      - write_ns over 40 seeds
    * - tt
      - 430.4
-     - 0.807
-     - 0.838
+     - 0.809
+     - 0.836
      -
    * - ss_cold
      - 449.3
-     - 1.028
-     - 1.124
+     - 1.022
+     - 1.118
      -
    * - ff_hot
      - 393.1
-     - 1.115
-     - 1.142
+     - 0.727
+     - 0.877
      -
    * - sf_cold
      - 391.1
-     - 0.965
-     - 1.068
+     - 0.961
+     - 1.063
      - 0.523 to 0.574
    * - fs_hot
      - 447.9
-     - 1.114
-     - 1.141
+     - 0.814
+     - 0.910
      - 0.757 to 0.815
 
-The write runs were made with the 4 um stop pmos of the intermediate design. That pmos is off in a write, because wde holds the replica bitline above 1.59 V, so the final circuit writes the same way (0.523 to 0.561 ns over its first 20 seeds at sf_cold, from the mismatch run below). With the 1.5 um pass gate the cell gave 411.9 mV of read_snm and 0.847 V of retention_slow at their worst corners, and writes of 0.719 to 0.773 ns at sf_cold and 1.133 to 1.222 ns at fs_hot. The shorter pass gate costs about 20 mV of read margin and up to 0.15 V of retention voltage, and it writes faster.
+The write runs were made with the 4 um stop pmos of the intermediate design. That pmos is off in a write, because wde holds the replica bitline above 1.59 V, so the final circuit writes the same way (0.523 to 0.561 ns over its first 20 seeds at sf_cold, from the mismatch run below). With the 1.5 um pass gate the cell gave 411.9 mV of read_snm and 0.847 V of retention_slow at their worst corners, and writes of 0.719 to 0.773 ns at sf_cold and 1.133 to 1.222 ns at fs_hot. The shorter pass gate costs about 20 mV of read margin and up to 0.15 V of retention voltage, and it writes faster. The smaller precharge widened the retention spread at ff_hot and fs_hot: with the old precharge the branch's own runs gave 1.115 V and 1.114 V there, against 0.727 V and 0.814 V now. The cause was not traced.
 
 The slice's own read with this cell, ``signoff sim signoff/fagus.toml slice_read --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``, was stopped for time after 40 seeds at tt and ss_cold and 10 at ff_hot. Those 90 reads had no errors, a split of at most 23.98 mV at sense enable and a preamplifier overshoot of at most 0.121 V. sf_cold and fs_hot were not run. slice_wake at the five corners gave no errors and wake_split_mv of 23.43 to 24.62.
 

@@ -18,43 +18,90 @@ RDY <-----                                       v                              
 Results
 -------
 
-Figures from `signoff run signoff/fagus.toml` in the CI run of commit 1357368 (`.ci/run` on a clean clone, 8 cores, about 49 minutes of wall time; the run of commit 90b5853 gave the same figures but for retention), at the five corners of the specification unless a row names fewer. Worst is the worst corner (or the worst sample where the row takes each sample).
+Figures from `signoff run signoff/fagus.toml` in the CI run of commit 94373cd (`.ci/run` on a clean clone beside a copy of the shared folder, 8 cores, 21.5 minutes of wall time), at the five corners of the specification unless a row names fewer. Worst is the worst corner, or the worst sample where the row takes each sample.
 
 | Row | Limit | Worst | Range over corners | Status |
 |---|---|---|---|---|
 | function_typical, correct bits of 512 at tt | at least 512 | 512 | | met |
 | function_corners, correct bits of 512 | at least 512 | 512 | 512 at every corner | met |
-| access_time, clock edge to valid Q | at most 5 ns | 4.10 ns (ss_cold) | 3.89 to 4.10 ns; 3.92 ns at tt | met on the schematic slice |
-| read_energy per word at tt | at most 3.5 pJ | 5.58 pJ | | missed, on the pending list |
+| access_time, clock edge to valid Q | at most 5 ns | 4.18 ns (ss_cold) | 3.85 to 4.18 ns; 3.93 ns at tt | met on the schematic slice |
+| read_energy per word at tt | at most 3.5 pJ | 3.147 pJ | | met |
 | read_25mv, read errors of 40 seeds | 0 | 0 | 0 at every corner | met on the schematic slice |
-| read_split at sense enable | at most 25 mV | 24.78 mV (ss_cold, sample 23) | 23.65 to 24.78 mV | met |
-| sa_offset after compensation, sigma of 40 seeds | at most 4 mV | 3.59 mV (fs_hot) | 2.35 to 3.59 mV | met |
-| sa_offset_raw before compensation, sigma of 40 seeds | stretch | 10.10 mV (tt) | 9.84 to 10.49 mV | measured |
-| autozero_stability, phase margin | at least 60 deg | 105.0 deg (ff_hot) | 105.0 to 107.5 deg | met |
-| preamp_noise over the sense window, an estimate from .noise | stretch | 1.09 mV at tt | 0.97 to 1.34 mV | measured |
-| read_snm at 1.62 V, mean minus 3 sigma of 40 seeds | at least 60 mV | 327 mV (sf_cold) | | met |
-| retention_slow at 1.8 V, mean minus 3 sigma of 40 seeds | at least 0.5 V | 0.538 V (ss_cold) | | met, with little margin at ss_cold |
-| retention_fast at 1.8 V, 1 us ramp, mean minus 3 sigma of 40 seeds | stretch | 0.640 V (tt) | | measured |
-| standby_current at ff_hot | stretch, at most 3 uA | 21.7 uA | | missed; the array's leakage |
+| read_split at sense enable | at most 25 mV | 24.00 mV (fs_hot, sample 1) | 23.40 to 24.00 mV | met |
+| sa_offset after compensation, sigma of 40 seeds | at most 4 mV | 2.56 mV (fs_hot) | 1.87 to 2.56 mV | met |
+| sa_offset_raw before compensation, sigma of 40 seeds | stretch | 9.67 mV (tt) | 9.49 to 10.01 mV | measured |
+| autozero_stability, phase margin | at least 60 deg | 92.3 deg (sf_cold) | 92.3 to 97.3 deg | met |
+| preamp_noise over the sense window, an estimate from .noise | stretch | 1.14 mV at tt | 0.95 to 1.41 mV | measured |
+| read_snm at 1.62 V, mean minus 3 sigma of 40 seeds | at least 60 mV | 391 mV (sf_cold) | 391 to 449 mV | met |
+| retention_slow at 1.8 V, mean minus 3 sigma of 40 seeds | at least 0.5 V | 0.727 V (ff_hot) | 0.727 to 1.022 V; lowest sample 0.836 V (tt) | met |
+| retention_fast at 1.8 V, 1 us ramp, mean minus 3 sigma of 40 seeds | stretch | 1.49 V (tt) | | measured |
+| standby_current at ff_hot | stretch, at most 3 uA | 5.54 uA | | missed; the array's leakage |
 | wake_read, errors in the first accepted read after sleep (project row) | 0 | 0 | 0 at every corner | met |
-| wake_split in that read (project row) | at most 25 mV | 24.04 mV (ff_hot) | 23.63 to 24.04 mV | met |
-| autozero_settling to 1 % of a 20 mV step (project row) | at most 2 ns | 2.35 ns (ss_cold) | 1.51 to 2.35 ns | missed at ss_cold and sf_cold, on the pending list |
+| wake_split in that read (project row) | at most 25 mV | 23.94 mV (fs_hot) | 23.48 to 23.94 mV | met |
+| autozero_settling to 1 % of a 20 mV step (project row) | at most 2 ns | 1.89 ns (ss_cold) | 1.11 to 1.89 ns | met |
+| preamp_overshoot, preamplifier outputs above the supply, 40 seeds (project row) | at most 0.2 V | 0.053 V (ss_cold, sample 35) | | met |
+| normal_split at sense enable of a normal read, 20 seeds at ss_cold, sf_cold and ff_hot (project row) | at least 50 mV | 166.6 mV (ff_hot, sample 3) | 166.6 to 356.5 mV | met |
+| typical_swing of the read bitline at tt (project row) | stretch, at most 300 mV | 231.9 mV | | met |
+| phase_order_read, least gap of a read's first edge (project row) | at least 0 ps | 119.1 ps (ff_hot) | 119.1 to 257.7 ps | met |
+| phase_order_write, least gap of a write's first edge (project row) | at least 0 ps | 74.6 ps (ff_hot) | 74.6 to 134.9 ps | met |
+| sense_enable_delay, sequencer output to sae (project row) | at most 0.15 ns | 0.127 ns (ss_cold) | 0.071 to 0.127 ns | met |
+| read_select_off, nmos column selects in a read frame (project row) | at most 100 mV | 2.6 mV (ff_hot) | | met |
+| write_select_order, nmos select ahead of wde (project row) | at least 0 ps | 186.5 ps (ff_hot) | 186.5 to 375.4 ps | met |
+| amp_read_energy, one slice's amplifier pin per read, mean of 40 seeds | stretch | 371 fJ at tt | | measured |
+| bias_read_energy, the bias reference per read, mean of 40 seeds | stretch | 63 fJ at tt | | measured |
 
-In the run of commit 90b5853 one of the 200 retention runs (ss_cold, sample 8) gave no value, because its cell never flipped on the 1 us ramp and the measurement found no step. The measurement now reads the storage nodes in that case and prints the ramp down to 0.05 V as a lower bound (design-failure note 'Retention step finder missed real flips'); in the run of commit 1357368 that bound stood for that one run. The sequencer rows and model_agreement have no bench yet and stand on the pending list.
+The sequencer rows and model_agreement have no bench yet and stand on the pending list.
 
 macro_pattern in that run, per corner: 512 correct bits, 132 reads, and
 
 | Corner | access_ns | energy_pj | CPU minutes |
 |---|---|---|---|
-| tt | 3.92 | 5.58 | 47.0 |
-| ss_cold | 4.10 | 4.14 | 47.7 |
-| ff_hot | 3.89 | 7.95 | 46.9 |
-| sf_cold | 4.01 | 4.01 | 47.9 |
-| fs_hot | 4.04 | 4.86 | 46.0 |
+| tt | 3.93 | 3.147 | 15.0 |
+| ss_cold | 4.18 | 2.497 | 15.2 |
+| ff_hot | 3.85 | 4.186 | 15.6 |
+| sf_cold | 4.09 | 2.410 | 15.6 |
+| fs_hot | 4.13 | 2.676 | 13.9 |
 
-The CPU minutes are ngspice's own total analysis time of each run. The bench's time-out is 100 minutes.
+The CPU minutes are ngspice's own total analysis time of each run (`rusage all`). The bench's time-out is 100 minutes. The first cut took 46 to 48 CPU minutes a corner. The deck's solver options were chosen on a short march against ngspice's default tolerances (design-failure note 'Macro pattern run time'), and on the final circuit they kept access_ns within 0.01 % and energy_pj within 0.2 % of the reference at 35 % of its CPU time.
 
-Every figure above is from the schematic netlists with junction areas on every device and estimated wire loads. The sense slice is not drawn yet, so the rows that the specification sets on the extracted slice (read_25mv, access_time) are measured on its schematic until the layout exists. The sequencer's own energy is not counted yet: macro_pattern prints energy_pj for the macro's transistors on their own supply, and seq_energy_pj will be printed beside it once the routed sequencer is simulated as kit cells. Until then the figure leaves out the sequencer.
+Read energy
+-----------
+
+Each block of the core has its own supply in macro_pattern, and the bench prints its energy over every read's 8 ns frame beside energy_pj. The budget lines are those of the plan's energy table; the three amplifier lines are one supply pin.
+
+| Block and plan line | Budget | First cut | Commit 005b2b8 | Now, tt | Change behind the cut |
+|---|---|---|---|---|---|
+| bitlines, data lines and precharge (energy_precharge_pj) | 0.4 pJ | 1.2 pJ, estimated for full swing | 0.314 pJ | 0.328 pJ | a read timer ends each read's word line on a replica bitline, the pass gate is 1.0 um long, and the precharge pull-ups are 0.6 um with a recovery pulse in the write driver |
+| tails and reference, auto-zero switches and boost, StrongARM and latches (energy_slice_pj and energy_bias_pj) | 0.8 + 0.3 + 0.35 pJ | 2.46 pJ, estimated and measured | 2.120 pJ | 1.463 + 0.063 pJ | tails from 36.5 uA to 17 uA at tt, the boost removed and 1.5 um switches, the StrongARM resetting on its own decision, a keeper in place of the tail latch, minimum output latch |
+| decoder, word line and read timer (energy_decoder_pj) | 0.3 pJ | 0.25 pJ, estimated | 0.828 pJ | 0.553 pJ | a two-cell replica with a smaller dummy row and stop nand, row drivers sized to the shorter pass gate's word line |
+| phase drivers, column selects and isolation (energy_phase_pj) | 0.6 pJ | 1.15 pJ, measured | 1.097 pJ | 0.740 pJ | final stages sized to measured loads, nmos column selects raised only in writes, the smaller precharge gates on pre_n |
+| array (energy_array_pj) | | | 0.000 pJ | 0.000 pJ | |
+| total (energy_pj) | 2.75 pJ | 5.58 pJ, measured | 4.358 pJ | 3.147 pJ | |
+
+The column of commit 005b2b8 is macro_pattern at tt after the read timer and the first amplifier and phase-driver cuts, and before the last round. The read timer is described in the note 'Read timer and cell read current', and each cut has its figures in a design-failure note ('Phase driver energy', 'Sense amplifier: read energy over its share', 'Read timer: split margin at sf_cold with a small replica'). The decoder line is over its budget because the plan's 0.25 pJ estimate had neither the long pass gate's gate load on the word line nor the read timer. The three amplifier lines together are 1.53 pJ against 1.45 pJ. The read is 0.35 pJ under the limit, not the 0.75 pJ that the plan's total aimed at.
+
+CPU of each bench
+-----------------
+
+Core-minutes in the same CI run, as the sum over each bench's ngspice runs of the time from its netlist to its last log, with one run a core. The spec check took 1285 s of the run's 1288 s of wall time.
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| macro_pattern | 5 | 76.0 |
+| slice_read | 200 | 38.4 |
+| sa_offset | 200 | 27.2 |
+| read_timing | 61 | 12.8 |
+| cell_srrv | 200 | 6.7 |
+| phase_timing | 5 | 3.5 |
+| macro_standby | 1 | 2.3 |
+| cell_snm | 200 | 1.5 |
+| slice_wake | 5 | 1.1 |
+| sa_loop | 5 | 0.1 |
+| total | | 169.6 |
+
+Every figure above is from the schematic netlists with junction areas on every device and estimated wire loads. The sense slice is not drawn yet, so the rows that the specification sets on the extracted slice (read_25mv, access_time) are measured on its schematic until the layout exists. The sequencer's own energy is not counted yet: macro_pattern prints energy_pj for the macro's transistors on their own supply, and seq_energy_pj will be printed beside it once the routed sequencer is simulated as kit cells (seq_power on the pending list). Until then the figure leaves out the sequencer.
+
+The macro_pattern host pins (clock, reset, sleep, request, address and data) come from a d_source file as digital events, because they feed nothing but the sequencer's logic in d_cosim. Every analog phase still leaves the sequencer's bridges through 1 kohm with 100 ps edges into the phase drivers.
 
 Use
 ---
