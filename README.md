@@ -85,19 +85,19 @@ CPU of each bench
 
 Core-minutes in the same CI run, as the sum over each bench's ngspice runs of the time from its netlist to its last log, with one run a core. The spec check took 1285 s of the run's 1288 s of wall time.
 
-| Bench | Runs | Core-minutes |
-|---|---|---|
-| macro_pattern | 5 | 76.0 |
-| slice_read | 200 | 38.4 |
-| sa_offset | 200 | 27.2 |
-| read_timing | 61 | 12.8 |
-| cell_srrv | 200 | 6.7 |
-| phase_timing | 5 | 3.5 |
-| macro_standby | 1 | 2.3 |
-| cell_snm | 200 | 1.5 |
-| slice_wake | 5 | 1.1 |
-| sa_loop | 5 | 0.1 |
-| total | | 169.6 |
+| Bench | Runs | Core-minutes | Plan line |
+|---|---|---|---|
+| macro_pattern | 5 | 76.0 | 100 |
+| slice_read | 200 | 38.4 | 50 |
+| sa_offset | 200 | 27.2 | 30, with its planted fault still to come |
+| read_timing | 61 | 12.8 | 6, over (design-failure note 'read_timing over its CPU line') |
+| cell_srrv | 200 | 6.7 | 20 for these six, the drawn slice's checks and the other faults |
+| phase_timing | 5 | 3.5 | |
+| macro_standby | 1 | 2.3 | |
+| cell_snm | 200 | 1.5 | |
+| slice_wake | 5 | 1.1 | |
+| sa_loop | 5 | 0.1 | |
+| total | | 169.6 | 236 |
 
 Every figure above is from the schematic netlists with junction areas on every device and estimated wire loads. The sense slice is not drawn yet, so the rows that the specification sets on the extracted slice (read_25mv, access_time) are measured on its schematic until the layout exists. The sequencer's own energy is not counted yet: macro_pattern prints energy_pj for the macro's transistors on their own supply, and seq_energy_pj will be printed beside it once the routed sequencer is simulated as kit cells (seq_power on the pending list). Until then the figure leaves out the sequencer.
 
