@@ -191,7 +191,9 @@ vprobe probe 0 {vdd}
 .control
 set num_threads=1
 save v(bl0) v(blb0) v(wl0) v(sae) v(q) v(rbl) v(xcell0.q) i(vprobe) i(vdec) i(vtim) i(vpre_supply)
-tran 10p 18n
+* the step follows the truncation error, held tight, instead of a fixed 10 ps
+option trtol=1
+tran 10p 18n 0 300p
 
 * a failed measure keeps its old value, so each one starts from a mark that fails the checks
 let t_write_rise = -1
