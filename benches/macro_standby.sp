@@ -57,5 +57,6 @@ if vbias_sleep < 0.05
   let standby_ua = -idd * 1e6
   print standby_ua
 end
+rusage
 .endc
 .end

@@ -164,5 +164,6 @@ if vecmin(delays) > 0 & read_energy > 0 & write_energy > 0 & read_sel_max > -0.5
 else
   echo "phase_timing: a delay or a frame energy was not measured"
 end
+rusage
 .endc
 .end

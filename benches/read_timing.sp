@@ -284,5 +284,6 @@ if ok
 else
   echo "read_timing: a word-line, sense-enable or replica measure failed"
 end
+rusage
 .endc
 .end

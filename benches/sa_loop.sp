@@ -241,5 +241,6 @@ if $fails = 0
 else
   echo "a measurement or the poly resistor noise check failed"
 end
+rusage
 .endc
 .end

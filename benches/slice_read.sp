@@ -197,5 +197,6 @@ if done = 1
     print preamp_overshoot_v preamp_peak_v amp_energy_fj bias_energy_fj
   end
 end
+rusage
 .endc
 .end

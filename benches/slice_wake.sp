@@ -131,5 +131,6 @@ if done = 1
     print wake_errors wake_split_mv
   end
 end
+rusage
 .endc
 .end
