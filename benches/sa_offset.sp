@@ -1,6 +1,9 @@
 sense amplifier offset, trim search on the data-line split over a whole frame
-.param split=0 azhold=0 vcm=1.2
-.param s=8.8n edge=80p ph=1.4n twl=1.6n tsae=3.4n cramp=85f
+.param split=0.02 kcell=5 azhold=0 vcm=1.2
+.param s=8.8n edge=80p ph=1.4n tsae=3.4n
+
+* read word line against sense enable at half supply, from read_timing at this corner (tt here)
+.param wl_r10=-1420p wl_r50=-1342p wl_r90=-1214p wl_f90=-1051p wl_f50=-994p wl_f10=-941p
 
 vdd vdd 0 {vdd}
 
@@ -29,9 +32,13 @@ xwd dl dlb vdd wde vdd 0 write_driver
 cdl dl 0 30f
 cdlb dlb 0 30f
 
-* read current of column 0, a ramp on one line from the word line to sense enable
-icell bl0 0 pwl(0 0 {s+twl} 0 {s+twl+edge} {max(-split,0)*cramp/(tsae-twl)} {s+tsae} {max(-split,0)*cramp/(tsae-twl)} {s+tsae+edge} 0)
-icellb blb0 0 pwl(0 0 {s+twl} 0 {s+twl+edge} {max(split,0)*cramp/(tsae-twl)} {s+tsae} {max(split,0)*cramp/(tsae-twl)} {s+tsae+edge} 0)
+* read current of column 0: a read cell's current on that word line, scaled by the split. the
+* other side's pass gate is subtracted, because the word line couples into both bitlines alike
+* and that coupling is no split.
+fcell bl0 0 vread {max(-split,0)*kcell}
+fcell_couple bl0 0 vreadb {-max(-split,0)*kcell}
+fcellb blb0 0 vread {max(split,0)*kcell}
+fcellb_couple blb0 0 vreadb {-max(split,0)*kcell}
 
 * phases: write a 1 to column 1 in the frame before s, then read column 0
 * the auto-zero of the frame before the write closes at 0.2 ns
@@ -70,77 +77,131 @@ vrep_ps rep_ps 0 {vcm}
 vrep_pd rep_ps rep_pd 0.05
 erep_pg rep_pg rep_ps rep_ng 0 -1
 
+* read cell under the corner's word line, its bitline held at the supply through the probe
+.param twl={s+tsae+edge/2}
+vwl wl_src 0 pwl(0 0 {twl+wl_r10-(wl_r50-wl_r10)/4} 0 {twl+wl_r10} {0.1*vdd} {twl+wl_r50} {0.5*vdd}
++ {twl+wl_r90} {0.9*vdd} {twl+wl_r90+(wl_r90-wl_r50)/4} {vdd} {twl+wl_f90-(wl_f50-wl_f90)/4} {vdd}
++ {twl+wl_f90} {0.9*vdd} {twl+wl_f50} {0.5*vdd} {twl+wl_f10} {0.1*vdd} {twl+wl_f10+(wl_f10-wl_f50)/4} 0)
+rwl wl_src wl_read 1k
+vread vdd read_bl 0
+vreadb vdd read_blb 0
+xread read_bl read_blb wl_read vdd 0 bitcell
+
 * latches start in their idle states
 .ic v(xdut.s_a)={vdd} v(xdut.s_b)={vdd} v(xdut.q_int)=0 v(xdut.q_b)={vdd} v(xdut.sa_en)={vdd} v(xdut.sa_hold)=0
 .ic v(xdut.in_p)={vcm} v(xdut.in_n)={vcm}
+.ic v(xread.q)=0 v(xread.qb)={vdd}
 
 .control
 set num_threads=1
 set fails = 0
 
-* auto-zero point and headroom, from a frame with no split
+* auto-zero point and headroom before the word line, and the split's shape for a reference split
 tran 50p 13.2n
 let vin_p = 1e99
 let vin_n = 1e99
 let vsink = 1e99
 let vgate = 1e99
 let iamp = 1e99
+let tsae_half = 1e99
+let twl_rise = 1e99
+let dref = 1e99
+let bref = 1e99
 meas tran vin_p find v(xdut.in_p) at=10.15n > /dev/null
 meas tran vin_n find v(xdut.in_n) at=10.15n > /dev/null
 meas tran vsink find v(xdut.sink) at=10.15n > /dev/null
 meas tran vgate find v(xdut.gate_az) at=10.15n > /dev/null
 meas tran iamp find i(vamp) at=10.15n > /dev/null
+let supplyv = v(vdd)[0]
+let halfv = supplyv/2
+meas tran tsae_half when v(sae)=halfv rise=1 td=10n > /dev/null
+meas tran twl_rise when v(wl_read)=halfv rise=1 td=9n > /dev/null
+let dsplit = v(dl) - v(dlb)
+let bsplit = v(blb0) - v(bl0)
+meas tran dref find dsplit at=12.2n > /dev/null
+meas tran bref find bsplit at=tsae_half > /dev/null
 if vin_p = 1e99 | vin_n = 1e99 | vsink = 1e99 | vgate = 1e99 | iamp = 1e99
   set fails = 1
 end
-let supplyv = v(vdd)[0]
+if tsae_half = 1e99 | twl_rise = 1e99 | dref = 1e99 | bref = 1e99
+  set fails = 1
+end
+if dref < 0.005
+  set fails = 1
+end
+let shape_100 = 1e99
+let shape_200 = 1e99
+let shape_300 = 1e99
+let shape_500 = 1e99
+let shape_1000 = 1e99
+let tmark = twl_rise + 100p
+meas tran shape_100 find bsplit at=tmark > /dev/null
+let tmark = twl_rise + 200p
+meas tran shape_200 find bsplit at=tmark > /dev/null
+let tmark = twl_rise + 300p
+meas tran shape_300 find bsplit at=tmark > /dev/null
+let tmark = twl_rise + 500p
+meas tran shape_500 find bsplit at=tmark > /dev/null
+let tmark = twl_rise + 1000p
+meas tran shape_1000 find bsplit at=tmark > /dev/null
+if shape_100 = 1e99 | shape_200 = 1e99 | shape_300 = 1e99 | shape_500 = 1e99 | shape_1000 = 1e99
+  set fails = 1
+end
+let leadv = (tsae_half - twl_rise)*1e9
+set wl_lead = "$&leadv"
+let shapev = shape_100/bref*100
+set shape_100 = "$&shapev"
+let shapev = shape_200/bref*100
+set shape_200 = "$&shapev"
+let shapev = shape_300/bref*100
+set shape_300 = "$&shapev"
+let shapev = shape_500/bref*100
+set shape_500 = "$&shapev"
+let shapev = shape_1000/bref*100
+set shape_1000 = "$&shapev"
 let vazv = (vin_p + vin_n)/2
-let vdsv = vsink
-let tailv = -iamp
+let kcellv = 5*0.02/dref
 set supply = "$&supplyv"
 set vaz = "$&vazv"
-set tail_vds = "$&vdsv"
+set tail_vds = "$&vsink"
 set vgate = "$&vgate"
-set tail = "$&tailv"
+set tail = "$&iamp"
+set kcell = "$&kcellv"
 alterparam vcm = $vaz
+alterparam kcell = $kcell
 
-* search with auto-zero; an end that never moved means no flip inside the range
+* search with auto-zero; the split that decides is the mean of the data-line splits of the last
+* runs on either side, and an end that never moved means no flip inside the range
 set lo = -0.04
 set hi = 0.04
-repeat 11
+set dlo = 1e99
+set dhi = 1e99
+repeat 9
   let m = ($lo + $hi)/2
   set mid = "$&m"
   alterparam split = $mid
   reset
   tran 50p 13.2n
   let qv = 1e99
+  let dv = 1e99
   meas tran qv find v(q) at=13.1n > /dev/null
-  if qv = 1e99
+  let dsplit = v(dl) - v(dlb)
+  meas tran dv find dsplit at=12.2n > /dev/null
+  if qv = 1e99 | dv = 1e99
     set fails = 1
   end
   if qv > $supply/2
     set hi = "$mid"
+    set dhi = "$&dv"
   else
     set lo = "$mid"
+    set dlo = "$&dv"
   end
 end
-if $lo = -0.04
+if $dlo = 1e99 | $dhi = 1e99
   set fails = 1
 end
-if $hi = 0.04
-  set fails = 1
-end
-let m = ($lo + $hi)/2
-set mid = "$&m"
-alterparam split = $mid
-reset
-tran 50p 13.2n
-let dsplit = v(dl) - v(dlb)
-let offsetv = 1e99
-meas tran offsetv find dsplit at=12.2n > /dev/null
-if offsetv = 1e99
-  set fails = 1
-end
+let offsetv = ($dlo + $dhi)/2
 set offset = "$&offsetv"
 
 * thresholds by maximum-gm extrapolation at 50 mV drain bias
@@ -178,40 +239,34 @@ set vth_sw = "$&vth_sw"
 alterparam azhold = 1
 set lo = -0.08
 set hi = 0.08
-repeat 10
+set dlo = 1e99
+set dhi = 1e99
+repeat 8
   let m = ($lo + $hi)/2
   set mid = "$&m"
   alterparam split = $mid
   reset
   tran 50p 13.2n
   let qv = 1e99
+  let dv = 1e99
   meas tran qv find v(q) at=13.1n > /dev/null
-  if qv = 1e99
+  let dsplit = v(dl) - v(dlb)
+  meas tran dv find dsplit at=12.2n > /dev/null
+  if qv = 1e99 | dv = 1e99
     set fails = 1
   end
   if qv > $supply/2
     set hi = "$mid"
+    set dhi = "$&dv"
   else
     set lo = "$mid"
+    set dlo = "$&dv"
   end
 end
-if $lo = -0.08
+if $dlo = 1e99 | $dhi = 1e99
   set fails = 1
 end
-if $hi = 0.08
-  set fails = 1
-end
-let m = ($lo + $hi)/2
-set mid = "$&m"
-alterparam split = $mid
-reset
-tran 50p 13.2n
-let dsplit = v(dl) - v(dlb)
-let rawv = 1e99
-meas tran rawv find dsplit at=12.2n > /dev/null
-if rawv = 1e99
-  set fails = 1
-end
+let rawv = ($dlo + $dhi)/2
 set raw = "$&rawv"
 
 if $fails = 0
@@ -220,13 +275,25 @@ if $fails = 0
   let tail_vds_mv = $tail_vds*1000
   let sa_overdrive_mv = ($vaz - $vth_sa)*1000
   let az_switch_overdrive_mv = ($vaz - $vgate - $vth_sw)*1000
+  let tail_ua = -$tail*1e6
+  let wl_lead_ns = $wl_lead
+  let shape_100ps_pct = $shape_100
+  let shape_200ps_pct = $shape_200
+  let shape_300ps_pct = $shape_300
+  let shape_500ps_pct = $shape_500
+  let shape_1000ps_pct = $shape_1000
   echo "offset_mv = $&offset_mv"
   echo "raw_offset_mv = $&raw_offset_mv"
   echo "tail_vds_mv = $&tail_vds_mv"
-  let tail_ua = $tail*1e6
   echo "tail_ua = $&tail_ua"
   echo "sa_overdrive_mv = $&sa_overdrive_mv"
   echo "az_switch_overdrive_mv = $&az_switch_overdrive_mv"
+  echo "wl_lead_ns = $&wl_lead_ns"
+  echo "shape_100ps_pct = $&shape_100ps_pct"
+  echo "shape_200ps_pct = $&shape_200ps_pct"
+  echo "shape_300ps_pct = $&shape_300ps_pct"
+  echo "shape_500ps_pct = $&shape_500ps_pct"
+  echo "shape_1000ps_pct = $&shape_1000ps_pct"
 else
   echo "a measurement failed or a trim search did not bracket the flip"
 end

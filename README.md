@@ -80,6 +80,29 @@ Each block of the core has its own supply in macro_pattern, and the bench prints
 
 The column of commit 005b2b8 is macro_pattern at tt after the read timer and the first amplifier and phase-driver cuts, and before the last round. The read timer is described in the note 'Read timer and cell read current', and each cut has its figures in a design-failure note ('Phase driver energy', 'Sense amplifier: read energy over its share', 'Read timer: split margin at sf_cold with a small replica'). The decoder line is over its budget because the plan's 0.25 pJ estimate had neither the long pass gate's gate load on the word line nor the read timer. The three amplifier lines together are 1.53 pJ against 1.45 pJ. The read is 0.35 pJ under the limit, not the 0.75 pJ that the plan's total aimed at.
 
+Sense amplifier offset
+----------------------
+
+sa_offset is a command bench. benches/sa_offset.py writes benches/sa_offset.sp under the corner's models and seed, with the read word line of that corner, and runs it. The deck applies the whole frame: a full-swing write of the same bit, the column select, the auto-zero release and then the read. The split comes from a read cell (the bitcell, with its own mismatch) whose word line follows the corner's read word line. Its bitline current, less that of its other pass gate, is scaled by the search's parameter and drawn from one bitline of column 0 by a current-controlled source. The split therefore rises while the read timer holds the word line open and is then held on the bitline and data lines until sense enable. The trim search runs on the data-line split at sense enable, and the offset before compensation is taken on the same amplifier with auto-zero held open and both inputs reset to the auto-zero point.
+
+A deck is given no corner name, so the word line is taken from a table. benches/read_window.csv holds, for each corner, the read word line's 10, 50 and 90 % crossings against sense enable at half supply, from a nominal read_timing run (decoder row, read timer and phase drivers). `make read-window` types it out again with scripts/gen_read_window.py, and it must be remade whenever the read path changes. Building the read window in the deck from the read timer, a decoder row and the phase drivers would follow each die's own window, but read_timing's single 18 ns transient of that circuit costs about 12 s, against 7.5 s for the whole offset run.
+
+The bench prints the bitline split at 0.1, 0.2, 0.3, 0.5 and 1.0 ns after the word line's rise, in percent of the split at sense enable, for a reference split in its first transient. Nominal runs of both benches (`signoff sim signoff/fagus.toml sa_offset --corner C --samples 0`, and read_timing with the same options):
+
+SHAPE_TABLE
+
+The bench's split rises about 10 % of its final value later than read_timing's over the first 200 ps and overshoots a little less. The cause was not traced. Both then settle to the same final split, and the hold before sense enable, which sets the preamplifier's gain, is the same in both benches.
+
+Offset over 40 seeds, `signoff sim signoff/fagus.toml sa_offset --corner C --samples 40`. The column "ramp" is the CI run of commit 94373cd, whose split was a current ramp from 1.6 ns into the frame to sense enable.
+
+OFFSET_TABLE
+
+The offset compensation search covers plus and minus 40 mV in 9 steps (0.16 mV) and the raw search plus and minus 80 mV in 8 steps (0.63 mV). The step is less than a tenth of the sigma that each search estimates, so the figures move by less than 0.1 % from the steps. The final run at the search's midpoint was dropped, and the split that decides is the mean of the data-line splits of the last runs on either side. The deck keeps ngspice's default solver options. CPU per run, with mismatch, is the user time of the 40-seed command over 40 (signoff and Python included):
+
+CPU_TABLE
+
+The breakdown of the residue after compensation by device group has not been run yet.
+
 CPU of each bench
 -----------------
 
