@@ -89,17 +89,40 @@ A deck is given no corner name, so the word line is taken from a table. benches/
 
 The bench prints the bitline split at 0.1, 0.2, 0.3, 0.5 and 1.0 ns after the word line's rise, in percent of the split at sense enable, for a reference split in its first transient. Nominal runs of both benches (`signoff sim signoff/fagus.toml sa_offset --corner C --samples 0`, and read_timing with the same options):
 
-SHAPE_TABLE
+| Corner | Bench | 0.1 ns | 0.2 ns | 0.3 ns | 0.5 ns | 1.0 ns |
+|---|---|---|---|---|---|---|
+| tt | read_timing | 29 | 87 | 141 | 106 | 101 |
+| tt | sa_offset | 20 | 76 | 130 | 109 | 100 |
+| ss_cold | read_timing | 12 | 47 | 82 | 148 | 100 |
+| ss_cold | sa_offset | 8 | 38 | 76 | 132 | 100 |
+| ff_hot | read_timing | 45 | 117 | 135 | 105 | 102 |
+| ff_hot | sa_offset | 31 | 108 | 137 | 107 | 102 |
+| sf_cold | read_timing | 19 | 65 | 118 | 140 | 100 |
+| sf_cold | sa_offset | 12 | 48 | 102 | 127 | 100 |
+| fs_hot | read_timing | 14 | 53 | 90 | 122 | 101 |
+| fs_hot | sa_offset | 11 | 48 | 86 | 121 | 100 |
 
-The bench's split rises about 10 % of its final value later than read_timing's over the first 200 ps and overshoots a little less. The cause was not traced. Both then settle to the same final split, and the hold before sense enable, which sets the preamplifier's gain, is the same in both benches.
+The bench's split trails read_timing's by 3 to 17 points of its final value over the first 200 ps, and overshoots up to 16 points less at ss_cold and sf_cold. The cause was not traced. Both then settle to the same final split, and the hold before sense enable, which sets the preamplifier's gain, is the same in both benches.
 
 Offset over 40 seeds, `signoff sim signoff/fagus.toml sa_offset --corner C --samples 40`. The column "ramp" is the CI run of commit 94373cd, whose split was a current ramp from 1.6 ns into the frame to sense enable.
 
-OFFSET_TABLE
+| Corner | After, ramp | After, read window | Before, ramp | Before, read window |
+|---|---|---|---|---|
+| tt | 1.93 | 1.72 | 9.67 | 8.56 |
+| ss_cold | 1.95 | 2.10 | 9.49 | 10.27 |
+| ff_hot | 2.02 | 1.76 | 10.01 | 8.82 |
+| sf_cold | 1.87 | 1.82 | 9.56 | 9.30 |
+| fs_hot | 2.56 | 2.42 | 9.63 | 9.10 |
 
-The offset compensation search covers plus and minus 40 mV in 9 steps (0.16 mV) and the raw search plus and minus 80 mV in 8 steps (0.63 mV). The step is less than a tenth of the sigma that each search estimates, so the figures move by less than 0.1 % from the steps. The final run at the search's midpoint was dropped, and the split that decides is the mean of the data-line splits of the last runs on either side. The deck keeps ngspice's default solver options. CPU per run, with mismatch, is the user time of the 40-seed command over 40 (signoff and Python included):
+The offset compensation search covers plus and minus 40 mV in 9 steps (0.16 mV) and the raw search plus and minus 80 mV in 8 steps (0.63 mV). The step is less than a tenth of the sigma that each search estimates, so the figures move by less than 0.1 % from the steps. The final run at the search's midpoint was dropped, and the split that decides is the mean of the data-line splits of the last runs on either side. The deck keeps ngspice's default solver options. CPU per run, with mismatch, is the user time of the 40-seed command over 40, with signoff and Python included. The earlier deck took about 8.2 s a run.
 
-CPU_TABLE
+| Corner | CPU per run, s |
+|---|---|
+| tt | 6.0 |
+| ss_cold | 5.8 |
+| ff_hot | 5.9 |
+| sf_cold | 5.8 |
+| fs_hot | 6.6 |
 
 The breakdown of the residue after compensation by device group has not been run yet.
 
