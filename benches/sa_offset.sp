@@ -3,7 +3,7 @@ sense amplifier offset, trim search on the data-line split over a whole frame
 .param s=8.8n edge=80p ph=1.4n tsae=3.4n
 
 * read word line against sense enable at half supply, from read_timing at this corner (tt here)
-.param wl_r10=-1420p wl_r50=-1342p wl_r90=-1214p wl_f90=-1051p wl_f50=-994p wl_f10=-941p
+.param wl_r10=-1419p wl_r50=-1339p wl_r90=-1209p wl_f90=-1046p wl_f50=-986p wl_f10=-933p
 
 vdd vdd 0 {vdd}
 
@@ -297,5 +297,6 @@ if $fails = 0
 else
   echo "a measurement failed or a trim search did not bracket the flip"
 end
+rusage
 .endc
 .end

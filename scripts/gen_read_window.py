@@ -21,10 +21,10 @@ def crossings(deck, vdd):
     lines = [f"meas tran {name} when v(wl0)={level * vdd:.4f} {edge}=1 td={READ_FRAME}"
              for name, (level, edge) in LEVELS.items()]
     lines.append(f"meas tran sae_half when v(sae)={0.5 * vdd:.4f} rise=1 td={READ_FRAME}")
-    marker = "tran 10p 18n"
-    if marker not in deck:
-        raise ValueError("read_timing deck has no 'tran 10p 18n' line")
-    return deck.replace(marker, marker + "\n" + "\n".join(lines), 1)
+    tran = re.search(r"(?m)^tran .*$", deck)
+    if not tran:
+        raise ValueError("read_timing deck has no tran line")
+    return deck[:tran.end()] + "\n" + "\n".join(lines) + deck[tran.end():]
 
 
 def window(log):
