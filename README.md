@@ -85,7 +85,7 @@ Sense amplifier offset
 
 sa_offset is a command bench. benches/sa_offset.py writes benches/sa_offset.sp under the corner's models and seed, with the read word line of that corner, and runs it. The deck applies the whole frame: a full-swing write of the same bit, the column select, the auto-zero release and then the read. The split comes from a read cell (the bitcell, with its own mismatch) whose word line follows the corner's read word line. Its bitline current, less that of its other pass gate, is scaled by the search's parameter and drawn from one bitline of column 0 by a current-controlled source. The split therefore rises while the read timer holds the word line open and is then held on the bitline and data lines until sense enable. The trim search runs on the data-line split at sense enable, and the offset before compensation is taken on the same amplifier with auto-zero held open and both inputs reset to the auto-zero point.
 
-A deck is given no corner name, so the word line is taken from a table. benches/read_window.csv holds, for each corner, the read word line's 10, 50 and 90 % crossings against sense enable at half supply, from a nominal read_timing run (decoder row, read timer and phase drivers). `make read-window` types it out again with scripts/gen_read_window.py, and it must be remade whenever the read path changes. Building the read window in the deck from the read timer, a decoder row and the phase drivers would follow each die's own window, but read_timing's single 18 ns transient of that circuit costs about 12 s, against 7.5 s for the whole offset run.
+A deck is given no corner name, so the word line is taken from a table. benches/read_window.csv holds, for each corner, the read word line's 10, 50 and 90 % crossings against sense enable at half supply, from a nominal read_timing run (decoder row, read timer and phase drivers). `make read-window` types it out again with scripts/gen_read_window.py, and it must be remade whenever the read path changes. Building the read window in the deck from the read timer, a decoder row and the phase drivers would follow each die's own window, but it would add those circuits to each of the searches' 20 transients, and the whole offset run has about 7.5 s. The die's own cell current still shapes the split.
 
 The bench prints the bitline split at 0.1, 0.2, 0.3, 0.5 and 1.0 ns after the word line's rise, in percent of the split at sense enable, for a reference split in its first transient. Nominal runs of both benches (`signoff sim signoff/fagus.toml sa_offset --corner C --samples 0`, and read_timing with the same options):
 
