@@ -48,8 +48,8 @@ First review
    * - R7
      - Kind models has no DRC, LVS or extraction, so a layout fault in that configuration cannot run, and the planned cell-ratio fault may not be caught.
      - moderate
-     - A configuration of kind analog holds the drawn slice and the layout fault. The cell fault exchanges the pull-down and pass-gate sizes.
-     - comes with the drawn sense slice and the planted faults
+     - A configuration of kind analog holds the drawn slice and the layout fault. Exchanging the pull-down and pass-gate sizes of the first-cut cell gave about 80 mV and would not be caught, so the cell fault draws the pass gates' long channel on the pull-downs and leaves the pass gates at the minimum length (57.5 mV at tt).
+     - the cell fault on the project row read_snm_tt; the layout fault comes with the drawn sense slice
    * - R8
      - In address order a checkerboard repeats the same word at row boundaries, so a read with no output edge cannot be timed and a StrongARM that never fires still scores.
      - serious

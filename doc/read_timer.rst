@@ -90,7 +90,7 @@ The cell was rechecked with 40 seeds at every corner. read_snm is mean minus 3 s
      - 0.910
      - 0.757 to 0.815
 
-The write runs were made with the 4 um stop pmos of the intermediate design. That pmos is off in a write, because wde holds the replica bitline above 1.59 V, so the final circuit writes the same way (0.523 to 0.561 ns over its first 20 seeds at sf_cold, from the mismatch run below). With the 1.5 um pass gate the cell gave 411.9 mV of read_snm and 0.847 V of retention_slow at their worst corners, and writes of 0.719 to 0.773 ns at sf_cold and 1.133 to 1.222 ns at fs_hot. The shorter pass gate costs about 20 mV of read margin and up to 0.15 V of retention voltage, and it writes faster. The smaller precharge widened the retention spread at ff_hot and fs_hot: with the old precharge the branch's own runs gave 1.115 V and 1.114 V there, against 0.727 V and 0.814 V now. The cause was not traced.
+The write runs were made with the 4 um stop pmos of the intermediate design. That pmos is off in a write, because wde holds the replica bitline above 1.59 V, so the final circuit writes the same way (0.523 to 0.561 ns over its first 20 seeds at sf_cold, from the mismatch run below). With the 1.5 um pass gate the cell gave 411.9 mV of read_snm and 0.847 V of retention_slow at their worst corners, and writes of 0.719 to 0.773 ns at sf_cold and 1.133 to 1.222 ns at fs_hot. The shorter pass gate costs about 20 mV of read margin and up to 0.15 V of retention voltage, and it writes faster. The smaller precharge widened the retention spread at ff_hot and fs_hot: with the old precharge the branch's own runs gave 1.115 V and 1.114 V there, against 0.727 V and 0.814 V now. The old precharge's leakage held the floating bitline up at the hot corners, as the note 'Bitcell retention on the slow ramp' shows.
 
 The slice's own read with this cell, ``signoff sim signoff/fagus.toml slice_read --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``, was stopped for time after 40 seeds at tt and ss_cold and 10 at ff_hot. Those 90 reads had no errors, a split of at most 23.98 mV at sense enable and a preamplifier overshoot of at most 0.121 V. sf_cold and fs_hot were not run. slice_wake at the five corners gave no errors and wake_split_mv of 23.43 to 24.62.
 
