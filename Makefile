@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all macro test pytest signoff pending generated clean python runtime-study read-window
+.PHONY: all macro test pytest signoff pending generated clean python runtime-study residue-study read-window
 
 all: seq_cosim
 
@@ -39,6 +39,10 @@ pending:
 # macro_pattern's options against ngspice's default tolerances on a short march
 runtime-study: all python
 	$(PYTHON) scripts/runtime_study.py --corner $(or $(CORNER),tt)
+
+# sa_offset's residue by device group, from scratch runs with mismatch off
+residue-study: all python
+	$(PYTHON) scripts/residue_study.py $(foreach corner,$(or $(CORNERS),tt fs_hot),--corner $(corner))
 
 # read word line of each corner for sa_offset, from nominal read_timing runs
 read-window: all

@@ -124,7 +124,56 @@ The offset compensation search covers plus and minus 40 mV in 9 steps (0.16 mV) 
 | sf_cold | 5.8 |
 | fs_hot | 6.6 |
 
-The breakdown of the residue after compensation by device group has not been run yet.
+The residue after compensation is broken down by device group with `make residue-study`, which runs scripts/residue_study.py at tt and fs_hot (`CORNERS="tt ss_cold ff_hot sf_cold fs_hot"` for all five). Its runs are scratch runs under build/residue/ with the kit's mismatch switched off. Each starts from the nominal deck that `signoff sim signoff/fagus.toml sa_offset --corner C --samples 0` writes, drops the raw search, and narrows the compensated search to plus and minus 16 mV in 12 steps (8 uV). One device of each pair is then offset by the pair's difference sigma, which is sqrt 2 times the sigma of one device: a voltage source in series with its gate for a MOS, a longer load resistor, or a wider coupling cap. Both signs are run, and the term is half the difference of the two offsets. The mean of the two moved from the nominal offset by no more than 0.02 mV in any group at any corner, so every term is linear at this size. The plate equalizer (xeq) has no counterpart, because it is one device across both plates, so it was given the sigma of one device.
+
+The sigmas are the kit's, from its combined continuous models. A MOS threshold carries sw_mm_vth0_sky130_fd_pr__nfet_01v8 (3.356 mV um) or sw_mm_vth0_sky130_fd_pr__pfet_01v8 (5.856 mV um) of models_global.spice over sqrt(W L), and the nfet's delvto in models_fet.spice scales it further with W and L. The resistor body carries sw_mm_sky130_fd_pr__res_high_po (2.06 %) over sqrt(W L) and its head sw_mm_sky130_fd_pr__res_generic_po_head (6.3 %) over sqrt(W), in models_resistors.spice. The MIM cap carries sw_mm_cmim (0.47 %) over the square root of its area grown by sw_cap_mim_dw, in models_capacitors.spice. The script checks them with one device of each size over seeds 1 to 40 at each corner, taking the threshold as the gate voltage at 100 nA W/L and 50 mV drain bias. The tt column is below.
+
+| Device | W / L, um | Used as | Sigma, kit | Sigma, 40 seeds at tt |
+|---|---|---|---|---|
+| nfet_01v8 | 4 / 0.3 | xm1, xm2 | 3.96 mV | 3.96 mV |
+| nfet_01v8 | 3.75 / 0.4 | xsa1, xsa2 | 3.37 mV | 3.26 mV |
+| nfet_01v8 | 1 / 0.15 | xsn1, xsn2, mux nmos | 20.41 mV | 20.82 mV |
+| nfet_01v8 | 0.42 / 0.15 | decision buffer nmos | 55.45 mV | 65.19 mV |
+| pfet_01v8 | 3 / 0.15 | xeq | 8.73 mV | 6.82 mV |
+| pfet_01v8 | 2 / 0.15 | xisop, xison | 10.69 mV | 10.19 mV |
+| pfet_01v8 | 1.5 / 0.15 | xazp, xazn | 12.35 mV | 10.64 mV |
+| pfet_01v8 | 1 / 0.15 | xsp1, xsp2, mux pmos | 15.12 mV | 13.73 mV |
+| pfet_01v8 | 0.84 / 0.15 | decision buffer pmos | 16.50 mV | 12.74 mV |
+| pfet_01v8 | 0.6 / 0.15 | precharge pull-ups | 19.52 mV | 19.93 mV |
+| pfet_01v8 | 0.5 / 0.15 | xsr1 to xsr4 | 21.38 mV | 19.58 mV |
+| pfet_01v8 | 0.42 / 0.15 | plate holders | 23.33 mV | 24.71 mV |
+| res_high_po_0p35 | 0.35 / 55 | xrln, xrlp | 0.483 % | 0.444 % |
+| cap_mim_m3_1 | 4.16 / 4.16 | xcp, xcn | 0.109 % | 0.129 % |
+
+Forty seeds estimate a sigma to about 11 %. Nine sizes lie within 10 % of the kit's figure, the 1.5 um pmos is 14 % low, and four are 18 to 23 % off (the 0.42 um nmos and the cap high, the 0.84 and 3 um pmos low). The perturbations use the kit's figures.
+
+Terms in mV, referred to the data-line split like the offset, and each group's share of the root-sum-square's variance at tt and fs_hot. The search step leaves terms under 0.01 mV unresolved.
+
+| Group | tt | ss_cold | ff_hot | sf_cold | fs_hot | Share at tt | Share at fs_hot |
+|---|---|---|---|---|---|---|---|
+| StrongARM cross-coupled nmos (xsn1, xsn2) | 1.17 | 1.40 | 1.15 | 1.26 | 1.64 | 44.9 % | 44.1 % |
+| StrongARM input pair (xsa1, xsa2) | 0.92 | 1.19 | 0.98 | 1.01 | 1.34 | 28.0 % | 29.6 % |
+| preamplifier pair (xm1, xm2) | 0.81 | 1.06 | 0.82 | 0.92 | 1.15 | 21.7 % | 21.7 % |
+| auto-zero switches (xazp, xazn) | 0.39 | 0.44 | 0.47 | 0.36 | 0.47 | 5.0 % | 3.7 % |
+| preamplifier loads (xrln, xrlp) | 0.08 | 0.08 | 0.12 | 0.06 | 0.18 | 0.2 % | 0.6 % |
+| StrongARM cross-coupled pmos (xsp1, xsp2) | 0.04 | < 0.01 | 0.22 | < 0.01 | 0.13 | 0.1 % | 0.3 % |
+| decision buffer pmos (xda_p, xdb_p) | 0.04 | 0.02 | 0.04 | < 0.01 | 0.04 | | |
+| StrongARM output resets (xsr1, xsr2) | 0.03 | 0.03 | 0.01 | 0.03 | 0.01 | | |
+| coupling caps (xcp, xcn) | 0.02 | 0.02 | 0.03 | 0.01 | 0.03 | | |
+| column 0 mux pmos (xp0, xpb0) | < 0.01 | 0.05 | < 0.01 | 0.03 | < 0.01 | | |
+| column 0 precharge pull-ups (xpull_bl, xpull_blb) | < 0.01 | 0.03 | < 0.01 | 0.02 | < 0.01 | | |
+| isolation pmos (xisop, xison) | < 0.01 | 0.02 | < 0.01 | 0.01 | 0.02 | | |
+| decision buffer nmos (xda_n, xdb_n) | < 0.01 | 0.02 | < 0.01 | 0.01 | 0.01 | | |
+| StrongARM inner resets (xsr3, xsr4) | < 0.01 | < 0.01 | < 0.01 | < 0.01 | < 0.01 | | |
+| plate holders (xholdp, xholdn) | < 0.01 | < 0.01 | < 0.01 | < 0.01 | < 0.01 | | |
+| column 0 mux nmos (xn0, xnb0) | < 0.01 | < 0.01 | < 0.01 | < 0.01 | < 0.01 | | |
+| plate equalizer (xeq), one device | < 0.01 | < 0.01 | < 0.01 | < 0.01 | < 0.01 | | |
+| root-sum-square | 1.74 | 2.17 | 1.80 | 1.89 | 2.46 | | |
+| sigma of 40 seeds, after compensation | 1.72 | 2.10 | 1.76 | 1.82 | 2.42 | | |
+
+The root-sum-square lies 1 to 4 % above the sigma of 40 seeds at every corner, so the groups above account for the measured residue. The 40-seed sigmas at tt and fs_hot were run again for this comparison with `signoff sim signoff/fagus.toml sa_offset --corner C --samples 40` and repeat the table above, and those at the other three corners are taken from it. Devices common to both sides (the tail, the StrongARM tail and the enable switches), the output latch, the read cell, the write driver, the bias and the precharge equalizer of column 0 were not offset. The nominal offset of the study's own run is 0.07 mV at tt, 0.08 mV at fs_hot, 0.01 mV at ff_hot, 0.13 mV at sf_cold and 0.51 mV at ss_cold. It is a systematic offset and is in no sigma.
+
+The largest term at every corner is the StrongARM's cross-coupled nmos pair, with 41 to 45 % of the variance, and it and the two input pairs together hold about 95 %. At W 1 um and L 0.15 um each of these devices has a threshold sigma of 20.4 mV, six times that of the StrongARM input pair. Drawing them at W 2 um and L 0.3 um would cut that sigma to about 6.2 mV by the kit's figures, and if the term follows the sigma, the term at fs_hot would fall from 1.64 to about 0.50 mV and the root-sum-square from 2.46 to about 1.91 mV. The cost is four times their gate area and about four times their capacitance on the StrongARM's internal nodes, which slows its regeneration and adds to the decision time within the access path and to the latch's energy. That change was not simulated.
 
 CPU of each bench
 -----------------
