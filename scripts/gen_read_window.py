@@ -2,18 +2,24 @@
 
 Each corner's read_timing deck is built by `signoff sim` without mismatch, then run again in
 ngspice with the word line's crossings added. Times are in ps from sense enable at half supply.
+The crossing corners, which CI never runs, come from their own configuration.
 """
 
 import csv
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
+CONFIG = "signoff/fagus.toml"
+CROSSINGS = "signoff/crossings/crossings.toml"
+CORNERS = {"tt": CONFIG, "ss_cold": CONFIG, "ff_hot": CONFIG, "sf_cold": CONFIG, "fs_hot": CONFIG,
+           "ff_hot_low_supply": CROSSINGS, "ss_cold_high_supply": CROSSINGS,
+           "ss_cold_passives_low": CROSSINGS, "ff_hot_passives_high": CROSSINGS}
 LEVELS = {"rise_10": (0.1, "rise"), "rise_50": (0.5, "rise"), "rise_90": (0.9, "rise"),
           "fall_90": (0.9, "fall"), "fall_50": (0.5, "fall"), "fall_10": (0.1, "fall")}
-RUN = Path("build/signoff/fagus.sim.read_timing/spec/read_timing")
+RUN = Path("build/read_window")
 READ_FRAME = "10n"
 
 
@@ -40,13 +46,17 @@ def window(log):
 
 
 def measure(corner):
-    subprocess.run(["signoff", "sim", "signoff/fagus.toml", "read_timing", "--corner", corner, "--samples", "0"],
-                   check=True, capture_output=True)
-    folder = RUN / corner
+    out = RUN / corner
+    subprocess.run(["signoff", "sim", CORNERS[corner], "read_timing", "--corner", corner, "--samples", "0",
+                    "--out", str(out)], check=True, capture_output=True)
+    folder = out / "spec" / "read_timing" / corner
     deck = (folder / "run.sp").read_text()
     vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", deck)[1])
     (folder / "window.sp").write_text(crossings(deck, vdd))
-    done = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, capture_output=True, text=True, check=True)
+    # signoff's own start-up file (compatibility mode and number format) for the rerun
+    start = dict(os.environ, SPICE_USERINIT_DIR=str((out / "spice").resolve()))
+    done = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, capture_output=True, text=True, check=True,
+                          env=start)
     return window(done.stdout)
 
 
