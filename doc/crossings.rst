@@ -652,6 +652,41 @@ macro_pattern wrote and read the checkerboard and its inverse with every bit cor
 
 The bench printed cpu_minutes of 15 and 14. Core 5 also ran about 1.5 minutes of the scratch runs below while ff_hot_low_supply ran. macro_pattern was not run at ss_cold_passives_low or ff_hot_passives_high.
 
+Offset with the read word line
+------------------------------
+
+sa_offset later took the split with the shape of a normal read, from the read word line of each corner (README, section 'Sense amplifier offset'). `make read-window` added the four crossings to its table from nominal read_timing runs through the crossings' configuration, and the new deck was run once a crossing with 40 seeds by
+
+.. code-block:: sh
+
+   signoff sim signoff/crossings/crossings.toml sa_offset --corner CROSSING -j 3 --out build/cross/sa_offset_t5/CROSSING
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low_supply
+     - ss_cold_high_supply
+     - ss_cold_passives_low
+     - ff_hot_passives_high
+   * - sa_offset, sigma (at most 4 mV)
+     - 2.19 mV
+     - 1.39 mV
+     - 2.16 mV
+     - 1.55 mV
+   * - sa_offset_raw, sigma
+     - 8.79 mV
+     - 8.46 mV
+     - 9.90 mV
+     - 8.35 mV
+   * - core-minutes
+     - 3.72
+     - 4.05
+     - 4.06
+     - 4.50
+
+Every crossing is under the 3 mV that the design aims at.
+
 Findings
 --------
 

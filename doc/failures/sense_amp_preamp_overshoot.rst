@@ -26,14 +26,14 @@ slice_read now prints the largest excursion over both read frames as
 preamp_overshoot_v, held by the project row preamp_overshoot at 0.2 V. The
 largest value of 40 seeds from ``signoff sim signoff/fagus.toml slice_read
 --corner C``, with the first cut's cells under the new deck and then with the
-present cells:
+cells of the fix:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - First cut
-     - Present
+     - With the fix
    * - tt
      - 0.471 V
      - 0.046 V
@@ -52,7 +52,8 @@ present cells:
 
 What is left at the cold corners is the same kick, now from the 4 um
 StrongARM pair, landing on an operating point only about 0.35 V below the
-1.62 V supply.
+1.62 V supply. The amplifier of the later read-energy round gave at most
+0.053 V (ss_cold, sample 35) in the CI run of commit 94373cd.
 
 Mismatch draws follow the device list
 -------------------------------------
