@@ -213,7 +213,16 @@ The tests (pytest, then `signoff run` on every configuration in signoff/, then t
 
     make test
 
-`.ci/run` installs the tools that are missing, builds the sequencer from source and calls `make test`. `make runtime-study CORNER=tt` runs macro_pattern's solver options against ngspice's default tolerances on a short march (design-failure note 'Macro pattern run time').
+`.ci/run` installs the tools that are missing, builds the sequencer from source and calls `make test`. The studies behind the figures below are make targets that CI does not run:
+
+| Target | What it runs |
+|---|---|
+| `make runtime-study CORNER=tt` | macro_pattern's solver options against ngspice's default tolerances on a short march (design-failure note 'Macro pattern run time') |
+| `make read-window` | nominal read_timing runs at every corner and crossing, typed out as sa_offset's table of read word lines |
+| `make residue-study` | the offset residue by device group, scratch runs with mismatch off |
+| `python3 scripts/retention_study.py CORNER...` | the slow-ramp retention with one threshold offset at a time (note 'Bitcell retention on the slow ramp') |
+
+The corner crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, and the kit's passives against its transistors) are corners of signoff/crossings/crossings.toml, which CI never runs. doc/crossings.rst gives each run's command and figures. `python3 -m meas.bench_cpu build/signoff/fagus/spec CORNER...` sums each bench's core-minutes by corner from the last line that every deck prints.
 
 Layout of the tree
 ------------------
@@ -224,5 +233,6 @@ Layout of the tree
 | rtl/ | the sequencer, and the thin wrapper that d_cosim runs in the benches |
 | benches/ | ngspice testbenches; the pattern stimulus and the slice column loads are typed out by scripts/ |
 | meas/ | Python measurements that a deck cannot make, with their tests in tests/ |
-| signoff/ | the configuration, the locked limits it includes, and the pending list |
+| signoff/ | the configuration, the locked limits it includes, the pending list, and the crossings' configuration in signoff/crossings/ |
+| scripts/ | generators of the typed-out netlists and tables, and the studies |
 | doc/ | the design review table, the datasheet notes and one note for each design failure |
