@@ -48,7 +48,7 @@ Each bench was run once a crossing, from the tree's root, by
 
    taskset -c 5,6 signoff sim signoff/crossings/crossings.toml BENCH --corner CROSSING -j 2 --out build/cross/BENCH/CROSSING
 
-with signoff's default seeds and the sample count of the bench's own rows: 40 seeds (samples 1 to 40) for cell_snm, cell_srrv, sa_offset and slice_read, and 20 seeds (samples 1 to 20) for read_timing, which also makes one run without mismatch for typical_swing. sa_loop, slice_wake, phase_timing and macro_standby have no mismatch rows and ran once. macro_pattern ran at ff_hot_low_supply and ss_cold_high_supply only, one run a core at the same time, by
+with signoff's default seeds and the sample count of the bench's own rows: 40 seeds (samples 1 to 40) for cell_snm, cell_srrv, sa_offset and slice_read, and 20 seeds (samples 1 to 20) for read_timing, which also makes one run without mismatch for typical_swing. sa_loop, slice_wake, phase_timing and macro_standby have no mismatch rows and ran once. macro_pattern ran first at ff_hot_low_supply and ss_cold_high_supply, one run a core at the same time, and at the passives crossings later (section Whole macro), by
 
 .. code-block:: sh
 
@@ -614,7 +614,7 @@ ff_hot_passives_high
 Whole macro
 -----------
 
-macro_pattern wrote and read the checkerboard and its inverse with every bit correct at both crossings that it ran.
+macro_pattern wrote and read the checkerboard and its inverse with every bit correct at all four crossings. It ran at ff_hot_low_supply and ss_cold_high_supply with the commit of the runs above, and at the two passives crossings later, with the circuits unchanged and the faster read_timing and new sa_offset decks, which macro_pattern does not use.
 
 .. list-table::
    :header-rows: 1
@@ -622,35 +622,62 @@ macro_pattern wrote and read the checkerboard and its inverse with every bit cor
    * - Figure
      - ff_hot_low_supply
      - ss_cold_high_supply
+     - ss_cold_passives_low
+     - ff_hot_passives_high
    * - bits_correct
+     - 512
+     - 512
      - 512
      - 512
    * - access_ns
      - 3.988
      - 3.911
+     - 4.169
+     - 3.848
    * - energy_pj
      - 2.644
      - 3.871
+     - 2.611
+     - 3.984
    * - energy_decoder_pj
      - 0.471
      - 0.664
+     - 0.434
+     - 0.735
    * - energy_precharge_pj
      - 0.227
      - 0.532
+     - 0.371
+     - 0.356
    * - energy_slice_pj
      - 1.270
      - 1.725
+     - 1.174
+     - 1.872
    * - energy_phase_pj
      - 0.620
      - 0.879
+     - 0.575
+     - 0.949
    * - energy_bias_pj
      - 0.056
      - 0.072
-   * - ngspice total analysis time
-     - 902.9 s
-     - 839.4 s
+     - 0.055
+     - 0.071
+   * - cpu_minutes
+     - 15
+     - 14
+     - 12.8
+     - 12.7
 
-The bench printed cpu_minutes of 15 and 14. Core 5 also ran about 1.5 minutes of the scratch runs below while ff_hot_low_supply ran. macro_pattern was not run at ss_cold_passives_low or ff_hot_passives_high.
+The first two ran one a core at the same time, with 902.9 s and 839.4 s of ngspice's own analysis time; core 5 also ran about 1.5 minutes of the scratch runs below while ff_hot_low_supply ran. The passives crossings ran one a core at the same time, by
+
+.. code-block:: sh
+
+   taskset -c 0 signoff sim signoff/crossings/crossings.toml macro_pattern --corner ss_cold_passives_low -j 1 --out build/cross/macro_pattern/ss_cold_passives_low
+   taskset -c 1 signoff sim signoff/crossings/crossings.toml macro_pattern --corner ff_hot_passives_high -j 1 --out build/cross/macro_pattern/ff_hot_passives_high
+
+read_energy is set at tt alone, so the 3.984 pJ at ff_hot_passives_high, like ff_hot's 4.186 pJ in CI, comes from the 1.98 V supply and is no miss.
 
 Offset with the read word line
 ------------------------------
@@ -839,4 +866,4 @@ The short benches took 83.4 core-minutes over the four crossings, and the two ma
 Not run
 -------
 
-The drawn slice (slice_offset), the model (model_check) and the sequencer's kit-cell runs (seq_power) do not exist yet, so they have not been run at the crossings.
+The drawn slice (slice_offset), the model (model_check) and the sequencer's kit-cell runs (seq_power) do not exist yet, so they have not been run at the crossings. They stand on the pending list as the row crossings.
