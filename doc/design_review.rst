@@ -127,7 +127,7 @@ The third review read the first transistor cut's figures at five corners against
      - With every bench of the plan, CI needs 358 to 378 core-minutes against the 240 that 8 cores give in 30 minutes.
      - serious
      - A CPU line for every bench, with macro_pattern at most 20 minutes a corner. read_timing lets a tight truncation error set its step in place of a fixed 10 ps (design-failure note 'read_timing over its CPU line'), and sa_offset's searches take steps of a tenth of the sigma they estimate, which leaves room for the auto-zero fault's 40 runs at tt.
-     - each bench's core-minutes by corner in the README, from the rusage line that every deck ends with (python3 -m meas.bench_cpu), and CI's wall time on 8 cores
+     - each bench's core-minutes by corner in the README, from the rusage line that every deck ends with (python3 -m meas.bench_cpu). The CI run of commit f062181 took 149.7 core-minutes with both circuit faults, every bench within its line, and 20.2 minutes of wall time on 8 cores
    * - T4
      - The d_cosim sequencer's bridges draw no supply current, so seq_energy_pj cannot come from the macro runs.
      - moderate
@@ -137,4 +137,4 @@ The third review read the first transistor cut's figures at five corners against
      - With the read timer the split rises within a few hundred ps and is then held until sense enable, so the ramp that sa_offset applies no longer matches a read.
      - serious
      - sa_offset and slice_offset apply the split with the shape that read_timing records at each corner. A deck is given no corner name, so sa_offset is a command bench that writes its deck with the corner's read word line from a table of nominal read_timing runs (make read-window). A read cell under that word line, with its own mismatch, gives the current that the search scales into the split.
-     - sa_offset at five corners with 40 seeds, whose shape_100ps_pct to shape_1000ps_pct stand beside read_timing's split_100ps_mv to split_1000ps_mv in the README; slice_offset comes with the drawn slice
+     - sa_offset at five corners with 40 seeds, whose shape_100ps_pct to shape_1000ps_pct stand beside read_timing's split_100ps_mv to split_1000ps_mv in the README. In the CI run of commit f062181 the offset was 1.72 to 2.42 mV against 1.87 to 2.56 mV with the ramp. slice_offset comes with the drawn slice

@@ -11,7 +11,8 @@ from collections import defaultdict
 from pathlib import Path
 
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
-RUN = re.compile(r"^(?P<corner>[a-z][a-z0-9_]*?)(?:_sample_(?P<sample>[0-9]+))?$")
+# after the corner's name: the bench's operating point (vdd_1.62) and the sample, where they apply
+REST = re.compile(r"^(?:_[a-z]+_[0-9.eE+-]+)*(?:_sample_[0-9]+)?$")
 
 
 def run_seconds(log):
@@ -25,7 +26,15 @@ def run_seconds(log):
     return seconds
 
 
-def bench_seconds(spec):
+def corner_of(name, corners):
+    """The corner whose runs a folder holds, by the longest corner name that it starts with."""
+    for corner in sorted(corners, key=len, reverse=True):
+        if name.startswith(corner) and REST.match(name[len(corner):]):
+            return corner
+    raise ValueError(f"{name}: not a run of the corners {', '.join(corners)}")
+
+
+def bench_seconds(spec, corners):
     """Seconds and runs of each bench at each corner under a spec folder."""
     spec = Path(spec)
     benches = [path for path in sorted(spec.iterdir()) if path.is_dir()]
@@ -38,20 +47,14 @@ def bench_seconds(spec):
         if not folders:
             raise ValueError(f"{bench}: no runs")
         for folder in folders:
-            match = RUN.match(folder.name)
-            if not match:
-                raise ValueError(f"{folder}: not a corner or a corner's sample")
-            key = (bench.name, match["corner"])
+            key = (bench.name, corner_of(folder.name, corners))
             seconds[key] += run_seconds(folder / "run.log")
             runs[key] += 1
     return seconds, runs
 
 
 def table(spec, corners):
-    seconds, runs = bench_seconds(spec)
-    unknown = sorted({corner for _, corner in seconds} - set(corners))
-    if unknown:
-        raise ValueError(f"corners not in the list: {', '.join(unknown)}")
+    seconds, runs = bench_seconds(spec, corners)
     benches = sorted({bench for bench, _ in seconds}, key=lambda name: -sum(
         value for (bench, _), value in seconds.items() if bench == name))
     lines = ["| Bench | Runs | " + " | ".join(corners) + " | Total |",

@@ -63,3 +63,7 @@ sf_cold and 0.0 to +1.7 % at ff_hot, wl_fall_ns by at most 0.5 %, and the
 split's steep first point (split_100ps_mv) by up to 12 % at sf_cold, where a
 10 ps shift of the word line's rise is that much. The 20 ss_cold seeds took
 220 s of wall time on one core before the change and 81 s after it.
+
+In the CI run of commit f062181 the 61 runs took 4.13 core-minutes, against
+the 6 of the plan's line, with normal_split at least 168.7 mV (ff_hot,
+sample 3).

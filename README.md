@@ -18,7 +18,7 @@ RDY <-----                                       v                              
 Results
 -------
 
-Figures from `signoff run signoff/fagus.toml` in the CI run of commit 94373cd (`.ci/run` on a clean clone beside a copy of the shared folder, 8 cores, 21.5 minutes of wall time), at the five corners of the specification unless a row names fewer. Worst is the worst corner, or the worst sample where the row takes each sample.
+Figures from `signoff run signoff/fagus.toml` in the CI run of commit f062181 (`.ci/run` on a clean clone beside a copy of the shared folder, 8 cores, 20.2 minutes of wall time), at the five corners of the specification unless a row names fewer. Worst is the worst corner, or the worst sample where the row takes each sample.
 
 | Row | Limit | Worst | Range over corners | Status |
 |---|---|---|---|---|
@@ -28,20 +28,23 @@ Figures from `signoff run signoff/fagus.toml` in the CI run of commit 94373cd (`
 | read_energy per word at tt | at most 3.5 pJ | 3.147 pJ | | met |
 | read_25mv, read errors of 40 seeds | 0 | 0 | 0 at every corner | met on the schematic slice |
 | read_split at sense enable | at most 25 mV | 24.00 mV (fs_hot, sample 1) | 23.40 to 24.00 mV | met |
-| sa_offset after compensation, sigma of 40 seeds | at most 4 mV | 2.56 mV (fs_hot) | 1.87 to 2.56 mV | met |
-| sa_offset_raw before compensation, sigma of 40 seeds | stretch | 9.67 mV (tt) | 9.49 to 10.01 mV | measured |
+| sa_offset after compensation, sigma of 40 seeds | at most 4 mV | 2.42 mV (fs_hot) | 1.72 to 2.42 mV | met |
+| sa_offset_tt, the same at tt alone, for the auto-zero fault (project row) | at most 4 mV | 1.72 mV | | met |
+| sa_offset_raw before compensation, sigma of 40 seeds | stretch | 10.20 mV (ss_cold) | 8.56 to 10.20 mV | measured |
 | autozero_stability, phase margin | at least 60 deg | 92.3 deg (sf_cold) | 92.3 to 97.3 deg | met |
 | preamp_noise over the sense window, an estimate from .noise | stretch | 1.14 mV at tt | 0.95 to 1.41 mV | measured |
 | read_snm at 1.62 V, mean minus 3 sigma of 40 seeds | at least 60 mV | 391 mV (sf_cold) | 391 to 449 mV | met |
-| retention_slow at 1.8 V, mean minus 3 sigma of 40 seeds | at least 0.5 V | 0.727 V (ff_hot) | 0.727 to 1.022 V; lowest sample 0.836 V (tt) | met |
+| read_snm_tt, the same at tt alone, for the cell sizing fault (project row) | at least 60 mV | 430 mV | | met |
+| retention_slow at 1.8 V, mean minus 3 sigma of 40 seeds | at least 0.5 V | 0.727 V (ff_hot) | 0.727 to 1.022 V | met |
+| retention_slow_lowest, the lowest of the same 40 seeds (project row) | stretch, at least 0.5 V | 0.836 V (tt, sample 15) | 0.836 to 1.118 V | met |
 | retention_fast at 1.8 V, 1 us ramp, mean minus 3 sigma of 40 seeds | stretch | 1.49 V (tt) | | measured |
 | standby_current at ff_hot | stretch, at most 3 uA | 5.54 uA | | missed; the array's leakage |
 | wake_read, errors in the first accepted read after sleep (project row) | 0 | 0 | 0 at every corner | met |
 | wake_split in that read (project row) | at most 25 mV | 23.94 mV (fs_hot) | 23.48 to 23.94 mV | met |
 | autozero_settling to 1 % of a 20 mV step (project row) | at most 2 ns | 1.89 ns (ss_cold) | 1.11 to 1.89 ns | met |
 | preamp_overshoot, preamplifier outputs above the supply, 40 seeds (project row) | at most 0.2 V | 0.053 V (ss_cold, sample 35) | | met |
-| normal_split at sense enable of a normal read, 20 seeds at ss_cold, sf_cold and ff_hot (project row) | at least 50 mV | 166.6 mV (ff_hot, sample 3) | 166.6 to 356.5 mV | met |
-| typical_swing of the read bitline at tt (project row) | stretch, at most 300 mV | 231.9 mV | | met |
+| normal_split at sense enable of a normal read, 20 seeds at ss_cold, sf_cold and ff_hot (project row) | at least 50 mV | 168.7 mV (ff_hot, sample 3) | 168.7 to 367.6 mV | met |
+| typical_swing of the read bitline at tt (project row) | stretch, at most 300 mV | 235.0 mV | | met |
 | phase_order_read, least gap of a read's first edge (project row) | at least 0 ps | 119.1 ps (ff_hot) | 119.1 to 257.7 ps | met |
 | phase_order_write, least gap of a write's first edge (project row) | at least 0 ps | 74.6 ps (ff_hot) | 74.6 to 134.9 ps | met |
 | sense_enable_delay, sequencer output to sae (project row) | at most 0.15 ns | 0.127 ns (ss_cold) | 0.071 to 0.127 ns | met |
@@ -52,15 +55,17 @@ Figures from `signoff run signoff/fagus.toml` in the CI run of commit 94373cd (`
 
 The sequencer rows and model_agreement have no bench yet and stand on the pending list.
 
+Both circuit faults are caught in that run. The auto-zero switch gate on the wrong phase (tests/faults/autozero_phase.patch) gave 8.58 mV on sa_offset_tt against 4 mV. The pull-downs drawn with the pass gates' long channel and the pass gates at the minimum length (tests/faults/cell_sizes.patch) gave 57.5 mV on read_snm_tt against 60 mV, a narrow catch that any change to the cell must recheck. The lowest retention samples at the other corners are ss_cold 1.118 V, ff_hot 0.877 V, sf_cold 1.063 V and fs_hot 0.910 V. The spread and its long upper tail come from the floating bitline of the ramp method (note 'Bitcell retention on the slow ramp').
+
 macro_pattern in that run, per corner: 512 correct bits, 132 reads, and
 
 | Corner | access_ns | energy_pj | CPU minutes |
 |---|---|---|---|
-| tt | 3.93 | 3.147 | 15.0 |
-| ss_cold | 4.18 | 2.497 | 15.2 |
-| ff_hot | 3.85 | 4.186 | 15.6 |
-| sf_cold | 4.09 | 2.410 | 15.6 |
-| fs_hot | 4.13 | 2.676 | 13.9 |
+| tt | 3.93 | 3.147 | 14.6 |
+| ss_cold | 4.18 | 2.497 | 14.1 |
+| ff_hot | 3.85 | 4.186 | 14.3 |
+| sf_cold | 4.09 | 2.410 | 14.4 |
+| fs_hot | 4.13 | 2.676 | 13.3 |
 
 The CPU minutes are ngspice's own total analysis time of each run (`rusage all`). The bench's time-out is 100 minutes. The first cut took 46 to 48 CPU minutes a corner. The deck's solver options were chosen on a short march against ngspice's default tolerances (design-failure note 'Macro pattern run time'), and on the final circuit they kept access_ns within 0.01 % and energy_pj within 0.2 % of the reference at 35 % of its CPU time.
 
@@ -87,42 +92,34 @@ sa_offset is a command bench. benches/sa_offset.py writes benches/sa_offset.sp u
 
 A deck is given no corner name, so the word line is taken from a table. benches/read_window.csv holds, for each corner, the read word line's 10, 50 and 90 % crossings against sense enable at half supply, from a nominal read_timing run (decoder row, read timer and phase drivers). `make read-window` types it out again with scripts/gen_read_window.py, and it must be remade whenever the read path changes. Building the read window in the deck from the read timer, a decoder row and the phase drivers would follow each die's own window, but it would add those circuits to each of the searches' 20 transients, and the whole offset run has about 7.5 s. The die's own cell current still shapes the split.
 
-The bench prints the bitline split at 0.1, 0.2, 0.3, 0.5 and 1.0 ns after the word line's rise, in percent of the split at sense enable, for a reference split in its first transient. Nominal runs of both benches (`signoff sim signoff/fagus.toml sa_offset --corner C --samples 0`, and read_timing with the same options):
+The bench prints the bitline split at 0.1, 0.2, 0.3, 0.5 and 1.0 ns after the word line's rise, in percent of the split at sense enable, for a reference split in its first transient. read_timing's rows are its nominal runs (`signoff sim signoff/fagus.toml read_timing --corner C --samples 0`) and sa_offset's the mean of its 40 seeds in the CI run of commit f062181:
 
 | Corner | Bench | 0.1 ns | 0.2 ns | 0.3 ns | 0.5 ns | 1.0 ns |
 |---|---|---|---|---|---|---|
 | tt | read_timing | 29 | 87 | 141 | 106 | 101 |
-| tt | sa_offset | 20 | 76 | 130 | 109 | 100 |
+| tt | sa_offset | 20 | 75 | 129 | 109 | 100 |
 | ss_cold | read_timing | 12 | 47 | 82 | 148 | 100 |
-| ss_cold | sa_offset | 8 | 38 | 76 | 132 | 100 |
+| ss_cold | sa_offset | 8 | 38 | 77 | 132 | 100 |
 | ff_hot | read_timing | 45 | 117 | 135 | 105 | 102 |
-| ff_hot | sa_offset | 31 | 108 | 137 | 107 | 102 |
+| ff_hot | sa_offset | 31 | 107 | 137 | 107 | 102 |
 | sf_cold | read_timing | 19 | 65 | 118 | 140 | 100 |
-| sf_cold | sa_offset | 12 | 48 | 102 | 127 | 100 |
+| sf_cold | sa_offset | 12 | 49 | 104 | 126 | 100 |
 | fs_hot | read_timing | 14 | 53 | 90 | 122 | 101 |
-| fs_hot | sa_offset | 11 | 48 | 86 | 121 | 100 |
+| fs_hot | sa_offset | 11 | 46 | 85 | 121 | 100 |
 
 The bench's split trails read_timing's by 3 to 17 points of its final value over the first 200 ps, and overshoots up to 16 points less at ss_cold and sf_cold. The cause was not traced. Both then settle to the same final split, and the hold before sense enable, which sets the preamplifier's gain, is the same in both benches.
 
-Offset over 40 seeds, `signoff sim signoff/fagus.toml sa_offset --corner C --samples 40`. The column "ramp" is the CI run of commit 94373cd, whose split was a current ramp from 1.6 ns into the frame to sense enable.
+Offset over 40 seeds in the CI run of commit f062181. The columns "ramp" are the CI run of commit 94373cd, whose split was a current ramp from 1.6 ns into the frame to sense enable.
 
 | Corner | After, ramp | After, read window | Before, ramp | Before, read window |
 |---|---|---|---|---|
 | tt | 1.93 | 1.72 | 9.67 | 8.56 |
-| ss_cold | 1.95 | 2.10 | 9.49 | 10.27 |
+| ss_cold | 1.95 | 2.10 | 9.49 | 10.20 |
 | ff_hot | 2.02 | 1.76 | 10.01 | 8.82 |
-| sf_cold | 1.87 | 1.82 | 9.56 | 9.30 |
-| fs_hot | 2.56 | 2.42 | 9.63 | 9.10 |
+| sf_cold | 1.87 | 1.82 | 9.56 | 9.41 |
+| fs_hot | 2.56 | 2.42 | 9.63 | 9.11 |
 
-The offset compensation search covers plus and minus 40 mV in 9 steps (0.16 mV) and the raw search plus and minus 80 mV in 8 steps (0.63 mV). The step is less than a tenth of the sigma that each search estimates, so the figures move by less than 0.1 % from the steps. The final run at the search's midpoint was dropped, and the split that decides is the mean of the data-line splits of the last runs on either side. The deck keeps ngspice's default solver options. CPU per run, with mismatch, is the user time of the 40-seed command over 40, with signoff and Python included. The earlier deck took about 8.2 s a run.
-
-| Corner | CPU per run, s |
-|---|---|
-| tt | 6.0 |
-| ss_cold | 5.8 |
-| ff_hot | 5.9 |
-| sf_cold | 5.8 |
-| fs_hot | 6.6 |
+The offset compensation search covers plus and minus 40 mV in 9 steps (0.16 mV) and the raw search plus and minus 80 mV in 8 steps (0.63 mV). Each step is under a tenth of the sigma that its search estimates, and an error spread evenly over one step adds about 0.05 mV in quadrature to a sigma near 2 mV. The final run at the search's midpoint was dropped, and the split that decides is the mean of the data-line splits of the last runs on either side. The deck keeps ngspice's default solver options. In the CI run of commit f062181 the 40 runs of a corner took 3.6 to 4.1 core-minutes, 5.4 to 6.1 s a run, against about 8.2 s a run for the ramp deck (section CPU of each bench).
 
 The residue after compensation is broken down by device group with `make residue-study`, which runs scripts/residue_study.py at tt and fs_hot (`CORNERS="tt ss_cold ff_hot sf_cold fs_hot"` for all five). Its runs are scratch runs under build/residue/ with the kit's mismatch switched off. Each starts from the nominal deck that `signoff sim signoff/fagus.toml sa_offset --corner C --samples 0` writes, drops the raw search, and narrows the compensated search to plus and minus 16 mV in 12 steps (8 uV). One device of each pair is then offset by the pair's difference sigma, which is sqrt 2 times the sigma of one device: a voltage source in series with its gate for a MOS, a longer load resistor, or a wider coupling cap. Both signs are run, and the term is half the difference of the two offsets. The mean of the two moved from the nominal offset by no more than 0.02 mV in any group at any corner, so every term is linear at this size. The plate equalizer (xeq) has no counterpart, because it is one device across both plates, so it was given the sigma of one device.
 
@@ -178,21 +175,25 @@ The largest term at every corner is the StrongARM's cross-coupled nmos pair, wit
 CPU of each bench
 -----------------
 
-Core-minutes in the same CI run, as the sum over each bench's ngspice runs of the time from its netlist to its last log, with one run a core. The spec check took 1285 s of the run's 1288 s of wall time.
+Core-minutes in the CI run of commit f062181, by corner, from `python3 -m meas.bench_cpu build/signoff/fagus/spec tt ss_cold ff_hot sf_cold fs_hot`. Every deck ends with ngspice's `rusage`, and each run's time is the elapsed time that ngspice printed last, with one run a core. The faults' runs are summed the same way from build/signoff/fagus/faults/NAME/run/spec. The spec check took 1144 s and the faults 66 s of the run's 1213 s of wall time on 8 cores.
 
-| Bench | Runs | Core-minutes | Plan line |
-|---|---|---|---|
-| macro_pattern | 5 | 76.0 | 100 |
-| slice_read | 200 | 38.4 | 50 |
-| sa_offset | 200 | 27.2 | 30, with its planted fault still to come |
-| read_timing | 61 | 12.8 | 6, over (design-failure note 'read_timing over its CPU line') |
-| cell_srrv | 200 | 6.7 | 20 for these six, the drawn slice's checks and the other faults |
-| phase_timing | 5 | 3.5 | |
-| macro_standby | 1 | 2.3 | |
-| cell_snm | 200 | 1.5 | |
-| slice_wake | 5 | 1.1 | |
-| sa_loop | 5 | 0.1 | |
-| total | | 169.6 | 236 |
+| Bench | Runs | tt | ss_cold | ff_hot | sf_cold | fs_hot | Total | Plan line |
+|---|---|---|---|---|---|---|---|---|
+| macro_pattern | 5 | 14.73 | 14.28 | 14.48 | 14.54 | 13.44 | 71.47 | 100, at most 20 a corner |
+| slice_read | 200 | 8.47 | 7.51 | 7.37 | 7.65 | 7.18 | 38.18 | 50 |
+| sa_offset | 200 | 3.62 | 3.60 | 4.07 | 3.71 | 3.57 | 18.58 | 30 with its fault |
+| autozero_phase fault, sa_offset | 40 | 4.19 | | | | | 4.19 | |
+| read_timing | 61 | 0.05 | 1.50 | 1.13 | 1.47 | | 4.13 | 6 |
+| cell_srrv | 200 | 1.35 | 1.25 | 1.25 | 1.17 | 1.22 | 6.24 | 20 for these seven, the drawn slice's checks and the other faults |
+| phase_timing | 5 | 0.66 | 0.59 | 0.62 | 0.62 | 0.64 | 3.13 | |
+| macro_standby | 1 | | | 1.80 | | | 1.80 | |
+| slice_wake | 5 | 0.21 | 0.21 | 0.18 | 0.19 | 0.16 | 0.95 | |
+| cell_snm | 200 | 0.14 | 0.15 | 0.15 | 0.14 | 0.15 | 0.74 | |
+| cell_sizes fault, cell_snm | 40 | 0.15 | | | | | 0.15 | |
+| sa_loop | 5 | 0.02 | 0.02 | 0.02 | 0.02 | 0.02 | 0.09 | |
+| total | 962 | | | | | | 149.65 | 236 |
+
+Every bench keeps to its line. read_timing came down from 12.8 core-minutes in the CI run of commit 94373cd, when a fixed 10 ps step held it over its line (design-failure note 'read_timing over its CPU line'). macro_pattern's own cpu_minutes, ngspice's analysis time alone, are in the table above it.
 
 Every figure above is from the schematic netlists with junction areas on every device and estimated wire loads. The sense slice is not drawn yet, so the rows that the specification sets on the extracted slice (read_25mv, access_time) are measured on its schematic until the layout exists. The sequencer's own energy is not counted yet: macro_pattern prints energy_pj for the macro's transistors on their own supply, and seq_energy_pj will be printed beside it once the routed sequencer is simulated as kit cells (seq_power on the pending list). Until then the figure leaves out the sequencer.
 
