@@ -92,22 +92,22 @@ sa_offset is a command bench. benches/sa_offset.py writes benches/sa_offset.sp u
 
 A deck is given no corner name, so the word line is taken from a table. benches/read_window.csv holds, for each corner, the read word line's 10, 50 and 90 % crossings against sense enable at half supply, from a nominal read_timing run (decoder row, read timer and phase drivers). `make read-window` types it out again with scripts/gen_read_window.py, and it must be remade whenever the read path changes. Building the read window in the deck from the read timer, a decoder row and the phase drivers would follow each die's own window, but it would add those circuits to each of the searches' 20 transients, and the whole offset run has about 7.5 s. The die's own cell current still shapes the split.
 
-The bench prints the bitline split at 0.1, 0.2, 0.3, 0.5 and 1.0 ns after the word line's rise, in percent of the split at sense enable, for a reference split in its first transient. read_timing's rows are its nominal runs (`signoff sim signoff/fagus.toml read_timing --corner C --samples 0`) and sa_offset's the mean of its 40 seeds in the CI run of commit f062181:
+The bench prints the bitline split at 0.1, 0.2, 0.3, 0.5 and 1.0 ns after the word line's rise, in percent of the split at sense enable, for a reference split in its first transient. read_timing's rows are its nominal runs at commit 8e3ae1a (`signoff sim signoff/fagus.toml read_timing --corner C --samples 0`) and sa_offset's the mean of its 40 seeds in the CI run of commit f062181, with the same circuits:
 
 | Corner | Bench | 0.1 ns | 0.2 ns | 0.3 ns | 0.5 ns | 1.0 ns |
 |---|---|---|---|---|---|---|
-| tt | read_timing | 29 | 87 | 141 | 106 | 101 |
+| tt | read_timing | 28 | 86 | 137 | 106 | 101 |
 | tt | sa_offset | 20 | 75 | 129 | 109 | 100 |
-| ss_cold | read_timing | 12 | 47 | 82 | 148 | 100 |
+| ss_cold | read_timing | 12 | 47 | 83 | 146 | 100 |
 | ss_cold | sa_offset | 8 | 38 | 77 | 132 | 100 |
-| ff_hot | read_timing | 45 | 117 | 135 | 105 | 102 |
+| ff_hot | read_timing | 45 | 115 | 135 | 105 | 102 |
 | ff_hot | sa_offset | 31 | 107 | 137 | 107 | 102 |
-| sf_cold | read_timing | 19 | 65 | 118 | 140 | 100 |
+| sf_cold | read_timing | 20 | 67 | 120 | 138 | 100 |
 | sf_cold | sa_offset | 12 | 49 | 104 | 126 | 100 |
-| fs_hot | read_timing | 14 | 53 | 90 | 122 | 101 |
+| fs_hot | read_timing | 14 | 52 | 89 | 123 | 101 |
 | fs_hot | sa_offset | 11 | 46 | 85 | 121 | 100 |
 
-The bench's split trails read_timing's by 3 to 17 points of its final value over the first 200 ps, and overshoots up to 16 points less at ss_cold and sf_cold. The cause was not traced. Both then settle to the same final split, and the hold before sense enable, which sets the preamplifier's gain, is the same in both benches.
+The bench's split trails read_timing's by 3 to 18 points of its final value over the first 200 ps, and overshoots up to 14 points less at ss_cold and sf_cold. The cause was not traced. Both then settle to the same final split, and the hold before sense enable, which sets the preamplifier's gain, is the same in both benches.
 
 Offset over 40 seeds in the CI run of commit f062181. The columns "ramp" are the CI run of commit 94373cd, whose split was a current ramp from 1.6 ns into the frame to sense enable.
 
