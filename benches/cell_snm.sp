@@ -31,6 +31,6 @@ alter rforce_qb 1e-3
 dc vforce_qb 0 $vmax $vstep
 
 wrdata butterfly.txt dc1.v(xdut.qb) dc2.v(xdut.q)
-rusage all
+rusage
 .endc
 .end

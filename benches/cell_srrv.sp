@@ -57,6 +57,6 @@ reset
 tran 0.5n 1.1u 0 0.5n
 let ibl = (v(hold) - v(bl)) / 100
 wrdata srrv_fast.txt v(vcell) ibl v(xdut.q) v(xdut.qb)
-rusage all
+rusage
 .endc
 .end
