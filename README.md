@@ -193,7 +193,7 @@ Core-minutes in the CI run of commit f062181, by corner, from `python3 -m meas.b
 | sa_loop | 5 | 0.02 | 0.02 | 0.02 | 0.02 | 0.02 | 0.09 | |
 | total | 962 | | | | | | 149.65 | 236 |
 
-Every bench keeps to its line. read_timing came down from 12.8 core-minutes in the CI run of commit 94373cd, when a fixed 10 ps step held it over its line (design-failure note 'read_timing over its CPU line'). macro_pattern's own cpu_minutes, ngspice's analysis time alone, are in the table above it.
+A second CI run, of commit aa6fddf on the same circuits and decks, gave the same figures, 1272 s of wall time and 157.8 core-minutes with the faults. Its busiest benches were read_timing at 5.60, sa_offset at 20.86 with 4.03 for its fault, and macro_pattern at 14.0 to 15.8 a corner, so the run-to-run spread of the times is some 10 to 35 %. Every bench keeps to its line in both runs. read_timing came down from 12.8 core-minutes in the CI run of commit 94373cd, when a fixed 10 ps step held it over its line (design-failure note 'read_timing over its CPU line'). macro_pattern's own cpu_minutes, ngspice's analysis time alone, are in the table above it.
 
 Every figure above is from the schematic netlists with junction areas on every device and estimated wire loads. The sense slice is not drawn yet, so the rows that the specification sets on the extracted slice (read_25mv, access_time) are measured on its schematic until the layout exists. The sequencer's own energy is not counted yet: macro_pattern prints energy_pj for the macro's transistors on their own supply, and seq_energy_pj will be printed beside it once the routed sequencer is simulated as kit cells (seq_power on the pending list). Until then the figure leaves out the sequencer.
 
