@@ -1,13 +1,13 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: all macro test pytest signoff pending generated clean python runtime-study residue-study read-window
 
-all: seq_cosim
+all: seq_cosim layout
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # python packages that the measurements and tests import
 python: build/python.stamp
@@ -26,11 +26,18 @@ test: all python pytest signoff pending
 pytest: python
 	$(PYTHON) -m pytest -q tests
 
+# the drawn slice's configuration runs beside the macro's, so that its single-thread DRC, LVS and
+# extraction overlap the macro's multi-core benches; its output is printed when both have ended
 signoff: all python
-	@for config in $(CONFIGS); do \
-		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+	@test "$(CONFIGS)" = "signoff/fagus.toml signoff/sense_slice.toml" || { echo "signoff/ holds $(CONFIGS); the signoff target runs fagus and sense_slice only"; exit 1; }
+	@mkdir -p build
+	@echo "== $(SIGNOFF) run signoff/sense_slice.toml (beside fagus.toml, printed below)"
+	@$(SIGNOFF) run signoff/sense_slice.toml -j 2 > build/sense_slice.signoff.log 2>&1 & slice=$$!; \
+	echo "== $(SIGNOFF) run signoff/fagus.toml"; \
+	$(SIGNOFF) run signoff/fagus.toml; macro=$$?; \
+	wait $$slice; sliced=$$?; \
+	echo "== $(SIGNOFF) run signoff/sense_slice.toml"; cat build/sense_slice.signoff.log; \
+	test $$macro = 0 && test $$sliced = 0
 
 pending:
 	@echo "== signoff/pending"
