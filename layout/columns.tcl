@@ -120,12 +120,14 @@ proc draw_columns {} {
     set vss_y 0.75
     set track_y {5.35 5.85 6.35 6.85 7.35 7.85}
     set vdd_y 10.45
-    set sel_n_y {11.1 11.6 12.1 12.6}
-    set jog_y 13.1
+    set sel_n_y {11.6 12.1 12.6 13.1}
+    set jog_y 11.1
     set dlb_bus_y 15.85
     set dl_bus_y 16.45
     set sel_y {19.15 19.65 20.15 20.65}
     set vss_top_y 21.25
+    set shield_p_y 13.62
+    set shield_n_y 18.6
     set pre_n_y 23.2
     set vdd_pre_y 25.2
 
@@ -154,11 +156,17 @@ proc draw_columns {} {
         col_tap n $cx $vdd_pre_y
     }
 
-    # the two vss rails tied at both ends
+    # The select lines nearest the mux rows would otherwise couple to the nearer
+    # data-line bus only, dl for sel0 and dlb for sel_n3, so vss shields run between.
+    col_line 0.27 [expr {$slice_width - 0.27}] $shield_p_y
+    col_line 0.27 [expr {$slice_width - 0.27}] $shield_n_y
+
+    # vss rails and shields tied at both ends
     foreach x [list 0.4 [expr {$slice_width - 0.4}]] {
         col_rect metal2 [expr {$x - 0.13}] [expr {$vss_y - 0.18}] [expr {$x + 0.13}] [expr {$vss_top_y + 0.18}]
-        col_via $x $vss_y
-        col_via $x $vss_top_y
+        foreach y [list $vss_y $shield_p_y $shield_n_y $vss_top_y] {
+            col_via $x $y
+        }
     }
 
     # control lines
