@@ -150,7 +150,8 @@ proc draw_columns {} {
     col_line 0 $slice_width $vdd_pre_y 0.5
     for {set k 0} {$k < 4} {incr k} {
         set cx [expr {$pitch * $k + $pitch / 2.0}]
-        col_tap p $cx $vss_y
+        # raised so that the tap's implant stays 0.5 um inside the bottom edge
+        col_tap p $cx [expr {$vss_y + 0.05}]
         col_tap p $cx $vss_top_y
         col_tap n $cx $vdd_y
         col_tap n $cx $vdd_pre_y
