@@ -1,0 +1,848 @@
+# paint and via helpers, all in um
+
+proc amp_num {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc amp_rect {layer x1 y1 x2 y2} {
+    set xa [amp_num [expr {min($x1, $x2)}]]
+    set xb [amp_num [expr {max($x1, $x2)}]]
+    set ya [amp_num [expr {min($y1, $y2)}]]
+    set yb [amp_num [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc amp_hwire {layer y x1 x2 {width 0.23}} {
+    set half [expr {$width / 2.0}]
+    amp_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc amp_vwire {layer x y1 y2 {width 0.23}} {
+    set half [expr {$width / 2.0}]
+    amp_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# li to met1; a flat (h) pad must sit on a horizontal met1 wire for its area
+proc amp_mcon {x y {orient s}} {
+    set dy [expr {$orient eq "h" ? 0.115 : 0.145}]
+    amp_rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    amp_rect m1 [expr {$x - 0.145}] [expr {$y - $dy}] [expr {$x + 0.145}] [expr {$y + $dy}]
+    amp_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# met1 to met2; the metal is longer across (v) or along (h) a horizontal track
+proc amp_via1 {x y {orient v}} {
+    if {$orient eq "v"} {
+        set dx 0.13
+        set dy 0.16
+    } else {
+        set dx 0.16
+        set dy 0.13
+    }
+    amp_rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    amp_rect m2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    amp_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# met2 to met3
+proc amp_via2 {x y} {
+    amp_rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    amp_rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    amp_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# met3 to met4
+proc amp_via3 {x y} {
+    amp_rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    amp_rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    amp_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# li down to met2
+proc amp_stack12 {x y} {
+    amp_mcon $x $y
+    amp_via1 $x $y
+}
+
+# one diffusion island of fingers in a row; the diffusions between gates are
+# contacted and carry an li strip. returns the contact centres and the gate
+# centres in x
+proc amp_island {type x0 yb w lengths} {
+    if {$type eq "n"} {
+        set diff ndiff
+        set cont ndc
+    } else {
+        set diff pdiff
+        set cont pdc
+    }
+    set contacts {}
+    set gates {}
+    set x $x0
+    set count [llength $lengths]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend contacts [expr {$x + 0.145}]
+        amp_rect $cont [expr {$x + 0.06}] [expr {$yb + 0.06}] [expr {$x + 0.23}] [expr {$yb + $w - 0.06}]
+        amp_rect li [expr {$x + 0.06}] [expr {$yb - 0.02}] [expr {$x + 0.23}] [expr {$yb + $w + 0.02}]
+        set x [expr {$x + 0.29}]
+        if {$i < $count} {
+            set l [lindex $lengths $i]
+            lappend gates [expr {$x + $l / 2.0}]
+            amp_rect poly $x [expr {$yb - 0.13}] [expr {$x + $l}] [expr {$yb + $w + 0.13}]
+            set x [expr {$x + $l}]
+        }
+    }
+    amp_rect $diff $x0 $yb $x [expr {$yb + $w}]
+    return [list $contacts $gates]
+}
+
+# poly contact; its li is upright (v) or flat (h)
+proc amp_polycont {x y {orient v}} {
+    amp_rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    if {$orient eq "v"} {
+        amp_rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    } else {
+        amp_rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    }
+    amp_rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# gate pad above or below a finger at y, optionally moved sideways to xpad
+proc amp_gatepad {xg l y {xpad ""}} {
+    if {$xpad eq ""} {
+        set xpad $xg
+    }
+    set half [expr {$l / 2.0}]
+    amp_rect poly [expr {min($xg - $half, $xpad - 0.135)}] [expr {$y - 0.165}] [expr {max($xg + $half, $xpad + 0.135)}] [expr {$y + 0.165}]
+    amp_polycont $xpad $y h
+}
+
+# gate poly from the diffusion edge to a pad row
+proc amp_gateline {xg l y1 y2} {
+    set half [expr {$l / 2.0}]
+    amp_rect poly [expr {$xg - $half}] $y1 [expr {$xg + $half}] $y2
+}
+
+# tap strip under a rail, with its li and mcons; type p for vss, n for vdd
+proc amp_rail {type y width x_end} {
+    if {$type eq "p"} {
+        set tap psd
+        set cont psc
+    } else {
+        set tap nsd
+        set cont nsc
+    }
+    amp_hwire m1 $y 0 $x_end $width
+    amp_rect $tap 0.9 [expr {$y - 0.17}] [expr {$x_end - 0.9}] [expr {$y + 0.17}]
+    amp_rect $cont 1.05 [expr {$y - 0.085}] [expr {$x_end - 1.05}] [expr {$y + 0.085}]
+    amp_rect li 0.95 [expr {$y - 0.165}] [expr {$x_end - 0.95}] [expr {$y + 0.165}]
+    amp_rect mcon 1.05 [expr {$y - 0.085}] [expr {$x_end - 1.05}] [expr {$y + 0.085}]
+}
+
+# logic column: nmos below, pmos above, one gate; the poly pad sits in the
+# gap between them over the left (side L) or right (side R) contact.
+# returns a dict of the contact centres and the pad centre
+proc amp_column {x0 ln wn lp wp side ybn ybp ypad} {
+    set result [dict create]
+    set lmin 10
+    if {$wn > 0} {
+        lassign [amp_island n $x0 $ybn $wn [list $ln]] contacts gates
+        dict set result nL [lindex $contacts 0]
+        dict set result nR [lindex $contacts 1]
+        set lmin $ln
+    }
+    if {$wp > 0} {
+        lassign [amp_island p $x0 $ybp $wp [list $lp]] contacts gates
+        dict set result pL [lindex $contacts 0]
+        dict set result pR [lindex $contacts 1]
+        set lmin [expr {min($lmin, $lp)}]
+    }
+    set xg [expr {$x0 + 0.29}]
+    if {$wn > 0 && $wp > 0} {
+        amp_rect poly $xg [expr {$ybn + $wn}] [expr {$xg + $lmin}] $ybp
+    } elseif {$wn > 0} {
+        amp_rect poly $xg [expr {$ybn + $wn}] [expr {$xg + $lmin}] [expr {$ypad + 0.165}]
+    } else {
+        amp_rect poly $xg [expr {$ypad - 0.165}] [expr {$xg + $lmin}] $ybp
+    }
+    if {$side eq "L"} {
+        set xpad [expr {$x0 + 0.145}]
+        amp_rect poly [expr {$xpad - 0.135}] [expr {$ypad - 0.165}] [expr {$xg + $lmin}] [expr {$ypad + 0.165}]
+    } else {
+        set xpad [expr {$xg + $lmin + 0.145}]
+        amp_rect poly $xg [expr {$ypad - 0.165}] [expr {$xpad + 0.135}] [expr {$ypad + 0.165}]
+    }
+    amp_polycont $xpad $ypad
+    dict set result pad $xpad
+    return $result
+}
+
+proc draw_amp {} {
+    # sizes
+    set slice_width 17.68
+    set centre [expr {$slice_width / 2.0}]
+    set rail_width 0.48
+    set track_pitch 0.40
+
+    set pre_w 2.0
+    set pre_l 0.3
+    set sa_w 1.875
+    set sa_l 0.4
+    set sn_w 1.0
+    set sn_l 0.15
+    set tail_w 1.5
+    set tail_l 0.5
+    set res_segments 9
+    set res_segment_l 5.64
+    set cap_side 4.16
+
+    cellname create sense_amp
+    load sense_amp
+    box values 0 0 0 0
+
+    # decision buffers, output latch and enable keeper
+    set rail1 0.24
+    set ybn 0.80
+    set ypad [expr {$ybn + 1.0 + 0.36}]
+    for {set i 1} {$i <= 4} {incr i} {
+        set track($i) [expr {$ypad + 0.08 + $i * $track_pitch}]
+    }
+    set ybp [expr {$ypad + 1.97}]
+    set rail2 [expr {$ybp + 2.0 + 0.55}]
+    amp_rail p $rail1 $rail_width $slice_width
+
+    set columns {
+        ena  1.00 0.15 0.42 0    0    L
+        da   2.10 0.15 0.42 0.15 0.84 L
+        na   3.20 0.15 0.42 0.15 0.42 L
+        la2  4.30 0.15 0.42 0.15 0.42 L
+        la1  5.40 0.15 0.42 0.15 0.42 L
+        qinv 6.50 0.15 1.0  0.15 2.0  L
+        lb1  7.60 0.15 0.42 0.15 0.42 R
+        lb2  8.70 0.15 0.42 0.15 0.42 R
+        nb   9.80 0.15 0.42 0.15 0.42 R
+        db   10.90 0.15 0.42 0.15 0.84 R
+        enb  12.00 0.15 0.42 0   0    R
+        kin  13.10 0.15 0.42 0.15 0.42 L
+        k1   14.20 0.15 0.42 0.5  0.42 L
+        k2   15.60 0.15 0.42 0.15 1.0  L
+    }
+    foreach {name x0 ln wn lp wp side} $columns {
+        set c($name) [amp_column $x0 $ln $wn $lp $wp $side $ybn $ybp $ypad]
+        set top($name) [expr {$ybp + $wp}]
+    }
+
+    # supplies
+    foreach {name end} {ena nL da nL na nL la2 nL qinv nL lb2 nR nb nR db nR enb nR kin nL k2 nL} {
+        amp_vwire li [dict get $c($name) $end] $rail1 [expr {$ybn + 0.2}] 0.17
+    }
+    foreach {name end} {da pL na pL la2 pR la1 pL qinv pL lb1 pR lb2 pL nb pR db pR kin pL k1 pL k2 pR} {
+        amp_vwire li [dict get $c($name) $end] [expr {$ybp + 0.2}] $rail2 0.17
+    }
+
+    # outputs through the gap
+    foreach {name end} {da R na R la1 R qinv R lb1 L nb L db L kin R} {
+        amp_vwire li [dict get $c($name) n$end] [expr {$ybn + 0.2}] [expr {$ybp + 0.2}] 0.17
+    }
+    set x_sa_en_n [dict get $c(k1) nR]
+    set x_sa_en_p [dict get $c(k1) pR]
+    amp_vwire li $x_sa_en_n [expr {$ybn + 0.2}] $track(2) 0.17
+    amp_hwire li $track(2) [expr {$x_sa_en_n - 0.085}] [expr {$x_sa_en_p + 0.085}] 0.17
+    amp_vwire li $x_sa_en_p $track(2) [expr {$ybp + 0.2}] 0.17
+    amp_vwire li [dict get $c(ena) nR] [expr {$ybn + 0.2}] $track(4) 0.17
+    amp_vwire li [dict get $c(enb) nL] [expr {$ybn + 0.2}] $track(4) 0.17
+
+    # series nodes of the nand latch and the keeper
+    amp_hwire li [expr {$ybn + 0.21}] [expr {[dict get $c(la2) nR] - 0.085}] [expr {[dict get $c(la1) nL] + 0.085}] 0.17
+    amp_hwire li [expr {$ybn + 0.21}] [expr {[dict get $c(lb1) nR] - 0.085}] [expr {[dict get $c(lb2) nL] + 0.085}] 0.17
+    set ym [expr {$ybn + 0.21}]
+    amp_mcon [dict get $c(k1) nL] $ym
+    amp_mcon [dict get $c(k2) nR] $ym
+    amp_hwire m1 $ym [dict get $c(k1) nL] [dict get $c(k2) nR]
+    amp_hwire li [expr {$ybp + 0.21}] [expr {[dict get $c(k1) pR] - 0.085}] [expr {[dict get $c(k2) pL] + 0.085}] 0.17
+
+    # q_int and q_b between the pmos of each nand
+    set ym [expr {$ybp + 0.21}]
+    foreach {a b} {la2 pL la1 pR lb1 pL lb2 pR} {
+        amp_mcon [dict get $c($a) $b] $ym
+    }
+    amp_hwire m1 $ym [dict get $c(la2) pL] [dict get $c(la1) pR]
+    amp_hwire m1 $ym [dict get $c(lb1) pL] [dict get $c(lb2) pR]
+
+    # adjacent inputs in li at the pad row
+    foreach {from end to} {da R na db L nb kin R k1} {
+        amp_hwire li $ypad [dict get $c($from) n$end] [dict get $c($to) pad] 0.17
+    }
+
+    # tracks: net, track, list of {column end} where end is pad or a strip
+    set routes {
+        dec_a  1 {ena pad da nR}
+        q_b    1 {la2 pad qinv pad lb1 nL}
+        dec_b  1 {db nL enb pad}
+        dec_an 2 {na nR la1 pad}
+        dec_bn 2 {lb1 pad nb nL}
+        q_int  3 {la1 nR lb2 pad}
+        sa_en  4 {ena nR enb nL kin pad k1 pR}
+    }
+    foreach {net t pins} $routes {
+        set xs {}
+        foreach {name end} $pins {
+            set x [dict get $c($name) $end]
+            lappend xs $x
+            if {$end eq "pad"} {
+                amp_vwire li $x $ypad $track($t) 0.17
+            }
+            amp_mcon $x $track($t) h
+        }
+        amp_hwire m1 $track($t) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+
+    # nwell of the logic pmos, continued into the latch band above
+    amp_rect nwell 0.7 [expr {$ybp - 0.18}] [expr {$slice_width - 0.7}] [expr {$rail2 + 0.55 + 1.0 + 0.18}]
+    amp_rail n $rail2 $rail_width $slice_width
+
+    # strongarm: reset and cross-coupled pmos over the logic's vdd rail
+    set yp2 [expr {$rail2 + 0.55}]
+    set ypp2 [expr {$yp2 + 1.0 + 0.33}]
+    set pa3 [amp_island p 1.2 $yp2 0.42 {0.15 0.15}]
+    set pa2 [amp_island p 2.8 $yp2 0.5 {0.15 0.15}]
+    set pa1 [amp_island p 4.4 $yp2 1.0 {0.15}]
+    set pb1 [amp_island p 12.55 $yp2 1.0 {0.15}]
+    set pb2 [amp_island p 13.71 $yp2 0.5 {0.15 0.15}]
+    set pb3 [amp_island p 15.31 $yp2 0.42 {0.15 0.15}]
+    foreach {island w} [list $pa3 0.42 $pa2 0.5 $pb2 0.5 $pb3 0.42] {
+        lassign $island contacts gates
+        foreach xg $gates {
+            amp_gateline $xg 0.15 [expr {$yp2 + $w}] $ypp2
+        }
+        set xmid [lindex $contacts 1]
+        amp_rect poly [expr {[lindex $gates 0] - 0.075}] [expr {$ypp2 - 0.165}] [expr {[lindex $gates 1] + 0.075}] [expr {$ypp2 + 0.165}]
+        amp_polycont $xmid $ypp2 h
+        amp_vwire li $xmid $rail2 $yp2 0.17
+    }
+    foreach {island pad vdd} [list $pa1 0 0 $pb1 1 1] {
+        lassign $island contacts gates
+        set xg [lindex $gates 0]
+        amp_gateline $xg 0.15 [expr {$yp2 + 1.0}] $ypp2
+        amp_gatepad $xg 0.15 $ypp2 [lindex $contacts $pad]
+        amp_vwire li [lindex $contacts $vdd] $rail2 $yp2 0.17
+    }
+    set x_pad(sa_en_a) [lindex $pa3 0 1]
+    set x_pad(sae_a) [lindex $pa2 0 1]
+    set x_pad(sp1) [lindex $pa1 0 0]
+    set x_pad(sp2) [lindex $pb1 0 1]
+    set x_pad(sae_b) [lindex $pb2 0 1]
+    set x_pad(sa_en_b) [lindex $pb3 0 1]
+
+    # channel between the pmos and the cross-coupled nmos
+    for {set i 1} {$i <= 6} {incr i} {
+        set chan($i) [expr {$ypp2 + 0.4 * $i}]
+    }
+    set ysnp [expr {$chan(6) + 0.45}]
+    set sn_fw [expr {$sn_w / 2.0}]
+    set yn2 [expr {$ysnp + 0.275}]
+    set sn_island [expr {2 * $sn_l + 0.87}]
+    set sn_x0 [expr {$centre - 1.5 * $sn_island - 0.35}]
+    set i1 [amp_island n $sn_x0 $yn2 $sn_fw [list $sn_l $sn_l]]
+    set i2 [amp_island n [expr {$sn_x0 + $sn_island + 0.35}] $yn2 $sn_fw [list $sn_l $sn_l]]
+    set i3 [amp_island n [expr {$sn_x0 + 2 * $sn_island + 0.7}] $yn2 $sn_fw [list $sn_l $sn_l]]
+    set rail3 [expr {$yn2 + $sn_fw + 0.9}]
+    set ysn_top [expr {$yn2 + $sn_fw + 0.275}]
+    set ysn_mid [expr {$yn2 + $sn_fw / 2.0}]
+
+    # xsn gates: the pair below, the dummies above to vss
+    lassign $i1 c1 g1
+    lassign $i2 c2 g2
+    lassign $i3 c3 g3
+    foreach {xg} [list [lindex $g1 1] [lindex $g3 0]] {
+        amp_gateline $xg $sn_l $ysnp $yn2
+        amp_gatepad $xg $sn_l $ysnp
+    }
+    amp_gateline [lindex $g2 0] $sn_l $ysnp $yn2
+    amp_gateline [lindex $g2 1] $sn_l $ysnp $yn2
+    amp_rect poly [expr {[lindex $g2 0] - $sn_l / 2.0}] [expr {$ysnp - 0.165}] [expr {[lindex $g2 1] + $sn_l / 2.0}] [expr {$ysnp + 0.165}]
+    amp_polycont [lindex $c2 1] $ysnp h
+    foreach {xg} [list [lindex $g1 0] [lindex $g3 1]] {
+        amp_gateline $xg $sn_l [expr {$yn2 + $sn_fw}] $ysn_top
+        amp_gatepad $xg $sn_l $ysn_top
+        amp_vwire li $xg $ysn_top $rail3 0.17
+    }
+    amp_hwire li $ysn_mid [lindex $c1 0] [lindex $c1 1] 0.17
+    amp_hwire li $ysn_mid [lindex $c3 1] [lindex $c3 2] 0.17
+    amp_rail p $rail3 $rail_width $slice_width
+
+    # strongarm input pair, interdigitated with end dummies
+    set yb_sa [expr {$rail3 + 0.9}]
+    set sa_x0 [expr {$centre - (6 * $sa_l + 7 * 0.29) / 2.0}]
+    lassign [amp_island n $sa_x0 $yb_sa $sa_w [lrepeat 6 $sa_l]] csa gsa
+    set ysap [expr {$yb_sa + $sa_w + 0.275}]
+    set ysad [expr {$yb_sa - 0.275}]
+    foreach i {1 2 3 4} {
+        amp_gateline [lindex $gsa $i] $sa_l [expr {$yb_sa + $sa_w}] $ysap
+        amp_gatepad [lindex $gsa $i] $sa_l $ysap
+    }
+    foreach i {0 5} {
+        amp_gateline [lindex $gsa $i] $sa_l $ysad $yb_sa
+        amp_gatepad [lindex $gsa $i] $sa_l $ysad
+        amp_vwire li [lindex $gsa $i] $rail3 $ysad 0.17
+    }
+    set y_sa_low [expr {$yb_sa + 0.45}]
+    set y_sa_high [expr {$yb_sa + $sa_w - 0.45}]
+    amp_hwire li $y_sa_low [lindex $csa 0] [lindex $csa 1] 0.17
+    amp_hwire li $y_sa_low [lindex $csa 5] [lindex $csa 6] 0.17
+
+    # sense enable and enable switches below the tail of the pair
+    lassign [amp_island n 11.6 $yb_sa 2.0 {0.15 0.15}] csw gsw
+    amp_gateline [lindex $gsw 0] 0.15 $ysad $yb_sa
+    amp_gatepad [lindex $gsw 0] 0.15 $ysad
+    set ysw_top [expr {$yb_sa + 2.0 + 0.275}]
+    amp_gateline [lindex $gsw 1] 0.15 [expr {$yb_sa + 2.0}] $ysw_top
+    amp_gatepad [lindex $gsw 1] 0.15 $ysw_top
+    amp_vwire li [lindex $csw 2] $rail3 [expr {$yb_sa + 0.2}] 0.17
+
+    # pair gates: out_n on the inner fingers in li, out_p on the outer in met1
+    amp_hwire li $ysap [lindex $gsa 2] [lindex $gsa 3] 0.17
+    set y_outp [expr {$ysap + 0.45}]
+    foreach i {1 4} {
+        amp_vwire li [lindex $gsa $i] $ysap $y_outp 0.17
+        amp_mcon [lindex $gsa $i] $y_outp
+    }
+
+    # drains and tail of the pair
+    amp_mcon [lindex $csa 2] $y_sa_high
+    amp_mcon [lindex $csa 4] $y_sa_high
+    amp_mcon [lindex $csw 0] $y_sa_high
+    amp_hwire m1 $y_sa_high [lindex $csa 2] [lindex $csw 0]
+    amp_stack12 [lindex $csa 3] $y_sa_low
+    amp_stack12 [lindex $c2 1] $ysn_mid
+    amp_vwire m2 [lindex $csa 3] $chan(6) $y_sa_low 0.26
+    amp_via1 [lindex $csa 3] $chan(6) h
+    foreach {xa xb} [list [lindex $csa 0] [lindex $c1 0] [lindex $csa 6] [lindex $c3 2]] {
+        amp_stack12 $xa $y_sa_low
+        amp_stack12 $xb $ysn_mid
+        amp_rect m2 [expr {min($xa, $xb) - 0.13}] [expr {$ysn_mid - 0.16}] [expr {max($xa, $xb) + 0.13}] [expr {$y_sa_low + 0.16}]
+    }
+
+    # strongarm channel tracks
+    set x_sw_sae [lindex $gsw 0]
+    set x_sw_en [lindex $gsw 1]
+    amp_stack12 $x_sw_sae $ysad
+    amp_vwire m2 $x_sw_sae $chan(2) $ysad 0.26
+    amp_via1 $x_sw_sae $chan(2) h
+    amp_stack12 $x_sw_en $ysw_top
+    amp_via1 $x_sw_en $chan(1) h
+    foreach x [list [lindex $c1 2] [lindex $c3 0]] {
+        amp_stack12 $x $ysn_mid
+        amp_vwire m2 $x $chan(3) $ysn_mid 0.26
+        amp_via1 $x $chan(3) h
+    }
+    set x_s_a_down 2.245
+    set x_s_b_down 11.485
+    set x_sa_en_up 13.95
+    set channel_routes [list \
+        sa_en 1 uppad [list $x_pad(sa_en_a) $x_pad(sa_en_b)] via [list $x_sw_en $x_sa_en_up] \
+        s_a 3 up [list [lindex $pa3 0 0] [lindex $pa2 0 0] [lindex $pa1 0 1]] uppad [list $x_pad(sp2)] pad [list [lindex $c2 1]] via [list $x_s_a_down [lindex $c1 2] [lindex $c3 0]] \
+        s_b 4 up [list [lindex $pb3 0 2] [lindex $pb2 0 2] [lindex $pb1 0 0]] uppad [list $x_pad(sp1)] down [list [lindex $c2 0] [lindex $c2 2]] pad [list [lindex $g1 1] [lindex $g3 0]] via [list $x_s_b_down] \
+        sx_a 5 up [list [lindex $pa3 0 2] [lindex $pa2 0 2]] down [list [lindex $c1 0] [lindex $c3 2]] \
+        sx_b 6 up [list [lindex $pb3 0 0] [lindex $pb2 0 0]] via [list [lindex $csa 3]] \
+        sae 2 uppad [list $x_pad(sae_a) $x_pad(sae_b)] via [list $x_sw_sae] \
+    ]
+    set routes_left $channel_routes
+    while {[llength $routes_left] > 0} {
+        set net [lindex $routes_left 0]
+        set t [lindex $routes_left 1]
+        set routes_left [lrange $routes_left 2 end]
+        set xs {}
+        while {[llength $routes_left] > 0 && [lindex $routes_left 0] in {up uppad down pad via}} {
+            set kind [lindex $routes_left 0]
+            set list [lindex $routes_left 1]
+            set routes_left [lrange $routes_left 2 end]
+            foreach x $list {
+                lappend xs $x
+                if {$kind eq "up"} {
+                    amp_vwire li $x [expr {$yp2 + 0.2}] $chan($t) 0.17
+                    amp_mcon $x $chan($t) h
+                } elseif {$kind eq "uppad"} {
+                    amp_vwire li $x $ypp2 $chan($t) 0.17
+                    amp_mcon $x $chan($t) h
+                } elseif {$kind eq "down"} {
+                    amp_vwire li $x $chan($t) [expr {$yn2 + 0.1}] 0.17
+                    amp_mcon $x $chan($t) h
+                } elseif {$kind eq "pad"} {
+                    amp_vwire li $x $chan($t) $ysnp 0.17
+                    amp_mcon $x $chan($t) h
+                }
+            }
+        }
+        if {$net eq "sae"} {
+            amp_hwire m1 $chan($t) 0 $slice_width 0.26
+        } else {
+            amp_hwire m1 $chan($t) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        }
+    }
+
+    # s_a, s_b and sa_en between the latch and the logic
+    amp_vwire m2 $x_s_a_down [dict get $c(da) pad] $chan(3) 0.26
+    amp_stack12 [dict get $c(da) pad] $ypad
+    amp_vwire m2 $x_s_b_down [dict get $c(db) pad] $chan(4) 0.26
+    amp_stack12 [dict get $c(db) pad] $ypad
+    amp_via1 $x_sa_en_up $track(4) h
+    amp_vwire m2 $x_sa_en_up $track(4) $chan(1) 0.26
+
+    # verticals of the preamplifier, mirrored about the centre line
+    set x_out_n 6.45
+    set x_in_p 7.1
+    set x_in_n [expr {$slice_width - $x_in_p}]
+    set x_out_p [expr {$slice_width - $x_out_n}]
+    set x_gate_az 16.8
+
+    # pair gates to the preamplifier outputs
+    amp_mcon [lindex $gsa 2] $ysap
+    amp_via1 $x_out_n $ysap h
+    amp_hwire m1 $ysap $x_out_n [lindex $gsa 2]
+    amp_hwire m1 $y_outp [lindex $gsa 1] $x_out_p
+    amp_via1 $x_out_p $y_outp h
+
+    # tail fingers
+    set rail4 [expr {$ysap + 1.0}]
+    amp_rail p $rail4 $rail_width $slice_width
+    set yb_t [expr {$rail4 + 0.6}]
+    set tail_x0 [expr {$centre - (4 * $tail_l + 5 * 0.29) / 2.0}]
+    lassign [amp_island n $tail_x0 $yb_t $tail_w [lrepeat 4 $tail_l]] ct gt
+    set yvb [expr {$yb_t + $tail_w + 0.275}]
+    foreach xg $gt {
+        amp_gateline $xg $tail_l [expr {$yb_t + $tail_w}] $yvb
+        amp_gatepad $xg $tail_l $yvb
+        amp_mcon $xg $yvb h
+    }
+    amp_hwire m1 $yvb 0 $slice_width 0.3
+    foreach i {0 2 4} {
+        amp_vwire li [lindex $ct $i] $rail4 [expr {$yb_t + 0.2}] 0.17
+    }
+    set ysink [expr {$yb_t + $tail_w / 2.0}]
+    amp_mcon [lindex $ct 1] $ysink h
+    amp_mcon [lindex $ct 3] $ysink h
+    amp_hwire m1 $ysink [lindex $ct 1] [lindex $ct 3]
+
+    # foot switch, its gate on the enable line below it
+    set ysa3 [expr {$yvb + 0.55}]
+    set yf [expr {$ysa3 + 0.275}]
+    lassign [amp_island n [expr {$centre - 0.585}] $yf 1.0 {0.15}] cf gf
+    amp_gateline [lindex $gf 0] 0.15 $ysa3 $yf
+    amp_gatepad [lindex $gf 0] 0.15 $ysa3
+    amp_mcon [lindex $gf 0] $ysa3 h
+    amp_hwire m1 $ysa3 [lindex $gf 0] $x_sw_en
+    amp_via1 $x_sw_en $ysa3 h
+    amp_vwire m2 $x_sw_en $ysw_top $ysa3 0.26
+    set yfm [expr {$yf + 0.5}]
+    amp_stack12 [lindex $cf 0] $yfm
+    amp_vwire m2 [lindex $cf 0] $ysink $yfm 0.26
+    amp_via1 [lindex $cf 0] $ysink h
+
+    # preamplifier: cross quad of two rows with end dummies
+    set y_in_p [expr {$yf + 1.0 + 0.35}]
+    set y_in_n [expr {$y_in_p + 0.4}]
+    set yLp [expr {$y_in_n + 0.45}]
+    set yL [expr {$yLp + 0.275}]
+    set yU [expr {$yL + $pre_w + 0.6}]
+    set yUp [expr {$yU + $pre_w + 0.275}]
+    set pre_x0 [expr {$centre - (4 * $pre_l + 5 * 0.29) / 2.0}]
+    lassign [amp_island n $pre_x0 $yL $pre_w [lrepeat 4 $pre_l]] cl gl
+    lassign [amp_island n $pre_x0 $yU $pre_w [lrepeat 4 $pre_l]] cu gu
+    foreach i {1 2} {
+        amp_gateline [lindex $gl $i] $pre_l $yLp $yL
+        amp_gatepad [lindex $gl $i] $pre_l $yLp
+    }
+    foreach i {0 1 2 3} {
+        amp_gateline [lindex $gu $i] $pre_l [expr {$yU + $pre_w}] $yUp
+        amp_gatepad [lindex $gu $i] $pre_l $yUp
+    }
+    foreach i {0 3} {
+        amp_gateline [lindex $gl $i] $pre_l [expr {$yL + $pre_w}] $yU
+    }
+    set rail5 [expr {$yUp + 0.7}]
+    foreach i {0 3} {
+        amp_vwire li [lindex $gu $i] $yUp $rail5 0.17
+    }
+    foreach row [list $yL $yU] cs [list $cl $cu] {
+        amp_hwire li [expr {$row + 0.3}] [lindex $cs 0] [lindex $cs 1] 0.17
+        amp_hwire li [expr {$row + 0.3}] [lindex $cs 3] [lindex $cs 4] 0.17
+    }
+
+    # inputs: upper row straight out, lower row crossing under in li
+    amp_vwire li [lindex $gl 1] $y_in_n $yLp 0.17
+    amp_mcon [lindex $gl 1] $y_in_n h
+    amp_hwire m1 $y_in_n [lindex $gl 1] $x_in_n
+    amp_via1 $x_in_n $y_in_n h
+    amp_vwire li [lindex $gl 2] $y_in_p $yLp 0.17
+    amp_mcon [lindex $gl 2] $y_in_p h
+    amp_hwire m1 $y_in_p $x_in_p [lindex $gl 2]
+    amp_via1 $x_in_p $y_in_p h
+    amp_mcon [lindex $gu 1] $yUp h
+    amp_hwire m1 $yUp $x_in_p [lindex $gu 1]
+    amp_via1 $x_in_p $yUp h
+    amp_mcon [lindex $gu 2] $yUp h
+    amp_hwire m1 $yUp [lindex $gu 2] $x_in_n
+    amp_via1 $x_in_n $yUp h
+
+    # outputs: each row's ends to the verticals
+    set y [expr {$yU + $pre_w / 2.0}]
+    amp_mcon [lindex $cu 0] $y h
+    amp_hwire m1 $y $x_out_n [lindex $cu 0]
+    amp_via1 $x_out_n $y h
+    amp_mcon [lindex $cu 4] $y h
+    amp_hwire m1 $y [lindex $cu 4] $x_out_p
+    amp_via1 $x_out_p $y h
+    set y [expr {$yL + 0.5}]
+    amp_mcon [lindex $cl 0] $y h
+    amp_hwire m1 $y [lindex $cl 0] $x_out_p
+    amp_via1 $x_out_p $y h
+    set y [expr {$yL + $pre_w - 0.5}]
+    amp_mcon [lindex $cl 4] $y h
+    amp_hwire m1 $y $x_out_n [lindex $cl 4]
+    amp_via1 $x_out_n $y h
+
+    # tail node up the centre line
+    amp_stack12 [lindex $cf 1] $yfm
+    amp_stack12 [lindex $cl 2] [expr {$yL + $pre_w / 2.0}]
+    amp_stack12 [lindex $cu 2] [expr {$yU + $pre_w / 2.0}]
+    amp_vwire m2 $centre $yfm [expr {$yU + $pre_w / 2.0}] 0.26
+    amp_rail p $rail5 $rail_width $slice_width
+
+    # load resistors in series segments, mirrored
+    set yr0 [expr {$rail5 + 0.8}]
+    set res_h [expr {$res_segment_l + 4.32}]
+    set res_width [expr {0.35 + 0.83 * ($res_segments - 1)}]
+    set res_gap 0.6
+    box values [amp_num [expr {$centre - $res_gap - $res_width}]]um [amp_num $yr0]um [amp_num [expr {$centre - $res_gap - $res_width}]]um [amp_num $yr0]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rln w 0.35 l $res_segment_l nx $res_segments guard 0
+    box values [amp_num [expr {$centre + $res_gap}]]um [amp_num $yr0]um [amp_num [expr {$centre + $res_gap}]]um [amp_num $yr0]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rlp w 0.35 l $res_segment_l nx $res_segments guard 0
+    set y_head_low [expr {$yr0 + 1.08}]
+    set y_head_high [expr {$yr0 + $res_h - 1.08}]
+    for {set k 0} {$k < $res_segments} {incr k} {
+        set xr($k) [expr {$centre - $res_gap - $res_width + 0.175 + 0.83 * $k}]
+    }
+    set last [expr {$res_segments - 1}]
+    for {set k 0} {$k < $last} {incr k} {
+        set y [expr {($last - $k) % 2 == 1 ? $y_head_low : $y_head_high}]
+        amp_hwire m1 $y $xr($k) $xr([expr {$k + 1}]) 0.3
+        amp_hwire m1 $y [expr {$slice_width - $xr($k)}] [expr {$slice_width - $xr([expr {$k + 1}])}] 0.3
+    }
+    amp_via1 $xr(0) $y_head_low
+    amp_via1 [expr {$slice_width - $xr(0)}] $y_head_low
+    amp_hwire m2 $y_head_low $xr(0) $x_out_n 0.26
+    amp_hwire m2 $y_head_low $x_out_p [expr {$slice_width - $xr(0)}] 0.26
+
+    # auto-zero switches, isolation, holders and equalizer
+    set rail6 [expr {$yr0 + $res_h + 0.9}]
+    amp_vwire m1 $xr($last) $y_head_high $rail6 0.25
+    amp_vwire m1 [expr {$slice_width - $xr($last)}] $y_head_high $rail6 0.25
+    amp_rail n $rail6 $rail_width $slice_width
+    for {set i 1} {$i <= 4} {incr i} {
+        set lane($i) [expr {$rail6 + 0.25 + 0.4 * $i}]
+    }
+    set ypad5 [expr {$lane(4) + 0.45}]
+    set yp5 [expr {$ypad5 + 0.33}]
+    set devices {
+        isoinvp 1.4   0.84 vdd     iso_b   R
+        holdp   4.67  0.42 vdd     plate_p R
+        azp     5.75  1.5  out_n   in_p    G
+        isop    6.83  2.0  plate_p dl      G
+        eq_a    7.91  1.5  plate_p plate_n G
+        eq_b    9.04  1.5  plate_p plate_n G
+        ison    10.12 2.0  dlb     plate_n G
+        azn     11.2  1.5  in_n    out_p   G
+        holdn   12.28 0.42 plate_n vdd     L
+        azi1p   14.0  0.84 vdd     az_b    R
+        azi2p   15.3  1.5  vdd     gate_az R
+    }
+    foreach {name x0 w left right padat} $devices {
+        lassign [amp_island p $x0 $yp5 $w {0.15}] cs gs
+        set xl($name) [lindex $cs 0]
+        set xrt($name) [lindex $cs 1]
+        set xg [lindex $gs 0]
+        amp_gateline $xg 0.15 $ypad5 $yp5
+        switch $padat {
+            L {set xp [lindex $cs 0]}
+            R {set xp [lindex $cs 1]}
+            default {set xp $xg}
+        }
+        amp_gatepad $xg 0.15 $ypad5 $xp
+        set xpad5($name) $xp
+        set top5($name) [expr {$yp5 + $w}]
+        foreach x [list [lindex $cs 0] [lindex $cs 1]] net [list $left $right] {
+            if {$net eq "vdd"} {
+                amp_vwire li $x $rail6 [expr {$yp5 + 0.2}] 0.17
+            }
+        }
+    }
+    set yu1 [expr {$yp5 + 2.0 + 0.4}]
+    set yu2 [expr {$yu1 + 0.4}]
+    set yinv [expr {$yp5 + 2.6}]
+    set yn5 [expr {$yu2 + 0.5}]
+    set rail7 [expr {$yn5 + 0.75 + 0.55}]
+    set height [expr {$rail7 + 0.24 + 0.5}]
+
+    # inverters of the input band: nmos above the channel
+    foreach {name pname x0 wn} {isoinvn isoinvp 1.4 0.42 azi1n azi1p 14.0 0.42 azi2n azi2p 15.3 0.75} {
+        lassign [amp_island n $x0 $yn5 $wn {0.15}] cs gs
+        amp_gateline [lindex $gs 0] 0.15 $top5($pname) [expr {$yn5 + 0.1}]
+        amp_vwire li [lindex $cs 0] [expr {$yn5 + 0.2}] $rail7 0.17
+        amp_vwire li [lindex $cs 1] [expr {$yp5 + 0.2}] [expr {$yn5 + 0.2}] 0.17
+    }
+    amp_rail p $rail7 $rail_width $slice_width
+
+    # control lanes under the band
+    set lanes [list \
+        az_n 1 [list $xpad5(azi1p)] \
+        iso 2 [list $xpad5(isoinvp) $xpad5(isop) $xpad5(ison)] \
+        iso_b 3 [list $xpad5(holdp) $xpad5(holdn)] \
+        gate_az 4 [list $xpad5(azp) $xpad5(eq_a) $xpad5(eq_b) $xpad5(azn)] \
+    ]
+    foreach {net i xs} $lanes {
+        foreach x $xs {
+            amp_vwire li $x $lane($i) $ypad5 0.17
+            amp_mcon $x $lane($i) h
+        }
+        if {$net in {az_n iso}} {
+            amp_hwire m1 $lane($i) 0 $slice_width 0.26
+        }
+    }
+
+    # inverter outputs down to their lanes through met2
+    set x_iso_b_down 2.6
+    amp_stack12 $xrt(isoinvp) $yinv
+    amp_hwire m2 $yinv $xrt(isoinvp) $x_iso_b_down 0.26
+    amp_vwire m2 $x_iso_b_down $lane(3) $yinv 0.26
+    amp_via1 $x_iso_b_down $lane(3) h
+    amp_hwire m1 $lane(3) $x_iso_b_down $xpad5(holdn)
+    set x_az_b 15.0
+    amp_stack12 $xrt(azi1p) $yinv
+    amp_hwire m2 $yinv $xrt(azi1p) $x_az_b 0.26
+    amp_vwire m2 $x_az_b $ypad5 $yinv 0.26
+    amp_hwire m2 $ypad5 $x_az_b $xpad5(azi2p) 0.26
+    amp_stack12 $xpad5(azi2p) $ypad5
+    amp_stack12 $xrt(azi2p) $yinv
+    amp_hwire m2 $yinv $xrt(azi2p) $x_gate_az 0.26
+    amp_via1 $x_gate_az $lane(4) h
+    amp_hwire m1 $lane(4) $xpad5(azp) $x_gate_az
+    amp_vwire m2 $x_gate_az [dict get $c(k2) pad] $yinv 0.26
+    amp_hwire m2 $ypad [dict get $c(k2) pad] $x_gate_az 0.26
+    amp_stack12 [dict get $c(k2) pad] $ypad
+
+    # plates on the channel above the band
+    foreach {net y xs} [list plate_p $yu1 [list $xrt(holdp) $xl(isop) $xl(eq_a) $xl(eq_b)] \
+                             plate_n $yu2 [list $xrt(eq_a) $xrt(eq_b) $xrt(ison) $xl(holdn)]] {
+        foreach x $xs {
+            amp_vwire li $x [expr {$yp5 + 0.2}] $y 0.17
+            amp_mcon $x $y h
+        }
+        amp_hwire m1 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+
+    # switch terminals from the verticals
+    set y_low [expr {$yp5 + 0.35}]
+    set y_mid [expr {$yp5 + 0.9}]
+    set y_high [expr {$yp5 + 1.7}]
+    amp_vwire m2 $x_out_n $ysap $y_low 0.26
+    amp_hwire m2 $y_low $xl(azp) $x_out_n 0.26
+    amp_stack12 $xl(azp) $y_low
+    amp_vwire m2 $x_out_p $y_outp $y_low 0.26
+    amp_hwire m2 $y_low $x_out_p $xrt(azn) 0.26
+    amp_stack12 $xrt(azn) $y_low
+    amp_vwire m2 $x_in_p $y_in_p $y_mid 0.26
+    amp_hwire m2 $y_mid $xrt(azp) $x_in_p 0.26
+    amp_stack12 $xrt(azp) $y_mid
+    amp_vwire m2 $x_in_n $y_in_n $y_mid 0.26
+    amp_hwire m2 $y_mid $x_in_n $xl(azn) 0.26
+    amp_stack12 $xl(azn) $y_mid
+
+    # data lines from the top edge, 0.4 um met2
+    foreach {net x xs} [list dl 7.84 $xrt(isop) dlb 9.84 $xl(ison)] {
+        amp_vwire m2 $x $y_high $height 0.4
+        amp_hwire m2 $y_high $x $xs 0.32
+        amp_stack12 $xs $y_high
+    }
+
+    # nwell of the input band
+    amp_rect nwell 0.7 [expr {$rail6 - 0.35}] [expr {$slice_width - 0.7}] [expr {$yp5 + 2.0 + 0.18}]
+
+    # q down to the bottom edge
+    set x_q [dict get $c(qinv) nR]
+    amp_stack12 $x_q [expr {$ybn + 0.5}]
+    amp_vwire m2 $x_q 0 [expr {$ybn + 0.5}] 0.26
+
+    set amp_geometry [list centre $centre yr0 $yr0 res_h $res_h height $height \
+        x_in_p $x_in_p x_in_n $x_in_n plate_x [list $xrt(holdp) $xl(holdn)] yu1 $yu1 yu2 $yu2 \
+        lanes [array get lane] yvb $yvb sae $chan(2) x_q $x_q]
+    amp_caps $amp_geometry
+    amp_labels $amp_geometry $rail1 $rail2 $rail3 $rail4 $rail5 $rail6 $rail7
+}
+
+proc amp_caps {geometry} {
+    set centre [dict get $geometry centre]
+    set yc [expr {[dict get $geometry yr0] + [dict get $geometry res_h] / 2.0}]
+    set offset 3.0
+    set half_capm 2.08
+
+    # one unit each side, mirrored, bottom plate tab on the outer side
+    foreach {name side x_in x_plate} [list xcp -1 [dict get $geometry x_in_p] [lindex [dict get $geometry plate_x] 0] \
+                                           xcn 1 [dict get $geometry x_in_n] [lindex [dict get $geometry plate_x] 1]] {
+        set xcap [expr {$centre + $side * $offset}]
+        set xorigin [expr {$xcap + $side * 0.73}]
+        box values [amp_num [expr {$xorigin - 3.01}]]um [amp_num [expr {$yc - 2.28}]]um [amp_num [expr {$xorigin - 3.01}]]um [amp_num [expr {$yc - 2.28}]]um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 4.16 l 4.16
+        if {$side < 0} {
+            select cell $name
+            sideways
+            select clear
+        }
+
+        # bottom plate down to its plate line
+        set yv [expr {$yc + $half_capm + 0.24}]
+        amp_rect m3 [expr {$x_plate - 0.3}] [expr {$yc + 2.0}] [expr {$x_plate + 0.3}] [expr {$yv + 0.3}]
+        amp_via2 $x_plate $yv
+        set yplate [dict get $geometry [expr {$side < 0 ? "yu1" : "yu2"}]]
+        amp_vwire m2 $x_plate $yv $yplate 0.26
+        amp_via1 $x_plate $yplate h
+
+        # top plate through met4 down to the input vertical
+        set ys [expr {$yc - $half_capm - 1.34 - 0.3}]
+        amp_via2 $x_in $ys
+        amp_via3 $x_in $ys
+        amp_vwire m4 $x_in [expr {$ys - 0.25}] [expr {$yc - 1.6}] 0.5
+    }
+}
+
+proc amp_labels {geometry rail1 rail2 rail3 rail4 rail5 rail6 rail7} {
+    set width 17.68
+    set height [dict get $geometry height]
+
+    # supply straps tie the rails of each supply together
+    set x_vss 0.4
+    set x_vdd 17.3
+    amp_vwire m2 $x_vss $rail1 $rail7 0.26
+    foreach y [list $rail1 $rail3 $rail4 $rail5 $rail7] {
+        amp_via1 $x_vss $y
+    }
+    amp_vwire m2 $x_vdd $rail2 $rail6 0.26
+    foreach y [list $rail2 $rail6] {
+        amp_via1 $x_vdd $y
+    }
+
+    foreach {name layer x1 y1 x2 y2} [list \
+        vss metal1 1.0 [expr {$rail7 - 0.2}] 1.4 [expr {$rail7 + 0.2}] \
+        vdd metal1 1.0 [expr {$rail6 - 0.2}] 1.4 [expr {$rail6 + 0.2}] \
+        dl metal2 7.7 [expr {$height - 0.3}] 7.98 $height \
+        dlb metal2 9.7 [expr {$height - 0.3}] 9.98 $height \
+        q metal2 [expr {[dict get $geometry x_q] - 0.1}] 0 [expr {[dict get $geometry x_q] + 0.1}] 0.3 \
+        iso metal1 0.05 [expr {[dict get $geometry lanes 2] - 0.1}] 0.3 [expr {[dict get $geometry lanes 2] + 0.1}] \
+        az_n metal1 0.05 [expr {[dict get $geometry lanes 1] - 0.1}] 0.3 [expr {[dict get $geometry lanes 1] + 0.1}] \
+        sae metal1 0.05 [expr {[dict get $geometry sae] - 0.1}] 0.3 [expr {[dict get $geometry sae] + 0.1}] \
+        vbias metal1 0.05 [expr {[dict get $geometry yvb] - 0.1}] 0.3 [expr {[dict get $geometry yvb] + 0.1}] \
+    ] {
+        box values [amp_num $x1]um [amp_num $y1]um [amp_num $x2]um [amp_num $y2]um
+        label $name c $layer
+    }
+}
