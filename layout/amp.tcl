@@ -139,6 +139,26 @@ proc amp_rail {type y width x_end} {
     amp_rect mcon 1.05 [expr {$y - 0.085}] [expr {$x_end - 1.05}] [expr {$y + 0.085}]
 }
 
+# dummy transistor on its own island, source, drain and gate on vss: the pad
+# is above (top) or below (bottom) the island and an li strip runs from it to
+# the rail at yrail (none for a dummy whose gate poly is tied elsewhere)
+proc amp_dummy {l x0 yb w side ypad yrail} {
+    lassign [amp_island n $x0 $yb $w [list $l]] cs gs
+    set xg [lindex $gs 0]
+    if {$side eq "top"} {
+        amp_gateline $xg $l [expr {$yb + $w}] $ypad
+        set yedge [expr {$yb + $w - 0.3}]
+    } else {
+        amp_gateline $xg $l $ypad $yb
+        set yedge [expr {$yb + 0.3}]
+    }
+    amp_gatepad $xg $l $ypad
+    amp_rect li [expr {[lindex $cs 0] - 0.085}] [expr {min($yedge, $ypad - 0.085)}] [expr {[lindex $cs 1] + 0.085}] [expr {max($yedge, $ypad + 0.085)}]
+    if {$yrail ne ""} {
+        amp_vwire li $xg $ypad $yrail 0.17
+    }
+}
+
 # logic column: nmos below, pmos above, one gate; the poly pad sits in the
 # gap between them over the left (side L) or right (side R) contact.
 # returns a dict of the contact centres and the pad centre
@@ -193,7 +213,7 @@ proc draw_amp {} {
     set tail_w 1.5
     set tail_l 0.5
     set res_segments 9
-    set res_segment_l 5.64
+    set res_segment_l 6.11
     set cap_side 4.16
 
     cellname create sense_amp
@@ -341,58 +361,52 @@ proc draw_amp {} {
     set ysnp [expr {$chan(6) + 0.45}]
     set sn_fw [expr {$sn_w / 2.0}]
     set yn2 [expr {$ysnp + 0.275}]
-    set sn_island [expr {2 * $sn_l + 0.87}]
-    set sn_x0 [expr {$centre - 1.5 * $sn_island - 0.35}]
-    set i1 [amp_island n $sn_x0 $yn2 $sn_fw [list $sn_l $sn_l]]
-    set i2 [amp_island n [expr {$sn_x0 + $sn_island + 0.35}] $yn2 $sn_fw [list $sn_l $sn_l]]
-    set i3 [amp_island n [expr {$sn_x0 + 2 * $sn_island + 0.7}] $yn2 $sn_fw [list $sn_l $sn_l]]
+    set sn_one [expr {$sn_l + 0.58}]
+    set sn_two [expr {2 * $sn_l + 0.87}]
+    set x2 [expr {$centre - $sn_two / 2.0}]
+    set x1 [expr {$x2 - 0.35 - $sn_one}]
+    set x3 [expr {$x2 + $sn_two + 0.35}]
+    set i1 [amp_island n $x1 $yn2 $sn_fw [list $sn_l]]
+    set i2 [amp_island n $x2 $yn2 $sn_fw [list $sn_l $sn_l]]
+    set i3 [amp_island n $x3 $yn2 $sn_fw [list $sn_l]]
     set rail3 [expr {$yn2 + $sn_fw + 0.9}]
     set ysn_top [expr {$yn2 + $sn_fw + 0.275}]
     set ysn_mid [expr {$yn2 + $sn_fw / 2.0}]
 
-    # xsn gates: the pair below, the dummies above to vss
+    # xsn gates from below: the outer fingers' pads sit over their drains
     lassign $i1 c1 g1
     lassign $i2 c2 g2
     lassign $i3 c3 g3
-    foreach {xg} [list [lindex $g1 1] [lindex $g3 0]] {
+    foreach xg [list [lindex $g1 0] [lindex $g3 0]] xp [list [lindex $c1 1] [lindex $c3 0]] {
         amp_gateline $xg $sn_l $ysnp $yn2
-        amp_gatepad $xg $sn_l $ysnp
+        amp_gatepad $xg $sn_l $ysnp $xp
     }
     amp_gateline [lindex $g2 0] $sn_l $ysnp $yn2
     amp_gateline [lindex $g2 1] $sn_l $ysnp $yn2
     amp_rect poly [expr {[lindex $g2 0] - $sn_l / 2.0}] [expr {$ysnp - 0.165}] [expr {[lindex $g2 1] + $sn_l / 2.0}] [expr {$ysnp + 0.165}]
     amp_polycont [lindex $c2 1] $ysnp h
-    foreach {xg} [list [lindex $g1 0] [lindex $g3 1]] {
-        amp_gateline $xg $sn_l [expr {$yn2 + $sn_fw}] $ysn_top
-        amp_gatepad $xg $sn_l $ysn_top
-        amp_vwire li $xg $ysn_top $rail3 0.17
-    }
-    amp_hwire li $ysn_mid [lindex $c1 0] [lindex $c1 1] 0.17
-    amp_hwire li $ysn_mid [lindex $c3 1] [lindex $c3 2] 0.17
+    amp_dummy $sn_l [expr {$x1 - 0.3 - $sn_one}] $yn2 $sn_fw top $ysn_top $rail3
+    amp_dummy $sn_l [expr {$x3 + $sn_one + 0.3}] $yn2 $sn_fw top $ysn_top $rail3
     amp_rail p $rail3 $rail_width $slice_width
 
-    # strongarm input pair, interdigitated with end dummies
+    # strongarm input pair, interdigitated, with dummies at both ends
     set yb_sa [expr {$rail3 + 0.9}]
-    set sa_x0 [expr {$centre - (6 * $sa_l + 7 * 0.29) / 2.0}]
-    lassign [amp_island n $sa_x0 $yb_sa $sa_w [lrepeat 6 $sa_l]] csa gsa
+    set sa_four [expr {4 * $sa_l + 5 * 0.29}]
+    set sa_x0 [expr {$centre - $sa_four / 2.0}]
+    lassign [amp_island n $sa_x0 $yb_sa $sa_w [lrepeat 4 $sa_l]] csa gsa
     set ysap [expr {$yb_sa + $sa_w + 0.275}]
     set ysad [expr {$yb_sa - 0.275}]
-    foreach i {1 2 3 4} {
+    foreach i {0 1 2 3} {
         amp_gateline [lindex $gsa $i] $sa_l [expr {$yb_sa + $sa_w}] $ysap
         amp_gatepad [lindex $gsa $i] $sa_l $ysap
     }
-    foreach i {0 5} {
-        amp_gateline [lindex $gsa $i] $sa_l $ysad $yb_sa
-        amp_gatepad [lindex $gsa $i] $sa_l $ysad
-        amp_vwire li [lindex $gsa $i] $rail3 $ysad 0.17
-    }
+    amp_dummy $sa_l [expr {$sa_x0 - 0.3 - $sa_l - 0.58}] $yb_sa $sa_w bottom $ysad $rail3
+    amp_dummy $sa_l [expr {$sa_x0 + $sa_four + 0.3}] $yb_sa $sa_w bottom $ysad $rail3
     set y_sa_low [expr {$yb_sa + 0.45}]
     set y_sa_high [expr {$yb_sa + $sa_w - 0.45}]
-    amp_hwire li $y_sa_low [lindex $csa 0] [lindex $csa 1] 0.17
-    amp_hwire li $y_sa_low [lindex $csa 5] [lindex $csa 6] 0.17
 
     # sense enable and enable switches below the tail of the pair
-    lassign [amp_island n 11.6 $yb_sa 2.0 {0.15 0.15}] csw gsw
+    lassign [amp_island n 12.0 $yb_sa 2.0 {0.15 0.15}] csw gsw
     amp_gateline [lindex $gsw 0] 0.15 $ysad $yb_sa
     amp_gatepad [lindex $gsw 0] 0.15 $ysad
     set ysw_top [expr {$yb_sa + 2.0 + 0.275}]
@@ -401,26 +415,30 @@ proc draw_amp {} {
     amp_vwire li [lindex $csw 2] $rail3 [expr {$yb_sa + 0.2}] 0.17
 
     # pair gates: out_n on the inner fingers in li, out_p on the outer in met1
-    amp_hwire li $ysap [lindex $gsa 2] [lindex $gsa 3] 0.17
+    amp_hwire li $ysap [lindex $gsa 1] [lindex $gsa 2] 0.17
     set y_outp [expr {$ysap + 0.45}]
-    foreach i {1 4} {
+    foreach i {0 3} {
         amp_vwire li [lindex $gsa $i] $ysap $y_outp 0.17
         amp_mcon [lindex $gsa $i] $y_outp
     }
 
     # drains and tail of the pair
-    amp_mcon [lindex $csa 2] $y_sa_high
-    amp_mcon [lindex $csa 4] $y_sa_high
+    amp_mcon [lindex $csa 1] $y_sa_high
+    amp_mcon [lindex $csa 3] $y_sa_high
     amp_mcon [lindex $csw 0] $y_sa_high
-    amp_hwire m1 $y_sa_high [lindex $csa 2] [lindex $csw 0]
-    amp_stack12 [lindex $csa 3] $y_sa_low
+    amp_hwire m1 $y_sa_high [lindex $csa 1] [lindex $csw 0]
+    amp_stack12 [lindex $csa 2] $y_sa_low
     amp_stack12 [lindex $c2 1] $ysn_mid
-    amp_vwire m2 [lindex $csa 3] $chan(6) $y_sa_low 0.26
-    amp_via1 [lindex $csa 3] $chan(6) h
-    foreach {xa xb} [list [lindex $csa 0] [lindex $c1 0] [lindex $csa 6] [lindex $c3 2]] {
+    amp_vwire m2 [lindex $csa 2] $chan(6) $y_sa_low 0.26
+    amp_via1 [lindex $csa 2] $chan(6) h
+
+    # sx_a: up from the cross-coupled pair, over the rail, to the input pair
+    foreach xa [list [lindex $csa 0] [lindex $csa 4]] xb [list [lindex $c1 0] [lindex $c3 1]] {
         amp_stack12 $xa $y_sa_low
         amp_stack12 $xb $ysn_mid
-        amp_rect m2 [expr {min($xa, $xb) - 0.13}] [expr {$ysn_mid - 0.16}] [expr {max($xa, $xb) + 0.13}] [expr {$y_sa_low + 0.16}]
+        amp_vwire m2 $xb [expr {$ysn_mid - 0.16}] [expr {$rail3 + 0.13}] 0.26
+        amp_hwire m2 $rail3 $xa $xb 0.26
+        amp_vwire m2 $xa [expr {$rail3 - 0.13}] [expr {$y_sa_low + 0.16}] 0.26
     }
 
     # strongarm channel tracks
@@ -431,7 +449,8 @@ proc draw_amp {} {
     amp_via1 $x_sw_sae $chan(2) h
     amp_stack12 $x_sw_en $ysw_top
     amp_via1 $x_sw_en $chan(1) h
-    foreach x [list [lindex $c1 2] [lindex $c3 0]] {
+    amp_vwire m2 $x_sw_en $chan(1) $ysw_top 0.26
+    foreach x [list [lindex $c1 1] [lindex $c3 0]] {
         amp_stack12 $x $ysn_mid
         amp_vwire m2 $x $chan(3) $ysn_mid 0.26
         amp_via1 $x $chan(3) h
@@ -441,10 +460,10 @@ proc draw_amp {} {
     set x_sa_en_up 13.95
     set channel_routes [list \
         sa_en 1 uppad [list $x_pad(sa_en_a) $x_pad(sa_en_b)] via [list $x_sw_en $x_sa_en_up] \
-        s_a 3 up [list [lindex $pa3 0 0] [lindex $pa2 0 0] [lindex $pa1 0 1]] uppad [list $x_pad(sp2)] pad [list [lindex $c2 1]] via [list $x_s_a_down [lindex $c1 2] [lindex $c3 0]] \
-        s_b 4 up [list [lindex $pb3 0 2] [lindex $pb2 0 2] [lindex $pb1 0 0]] uppad [list $x_pad(sp1)] down [list [lindex $c2 0] [lindex $c2 2]] pad [list [lindex $g1 1] [lindex $g3 0]] via [list $x_s_b_down] \
-        sx_a 5 up [list [lindex $pa3 0 2] [lindex $pa2 0 2]] down [list [lindex $c1 0] [lindex $c3 2]] \
-        sx_b 6 up [list [lindex $pb3 0 0] [lindex $pb2 0 0]] via [list [lindex $csa 3]] \
+        s_a 3 up [list [lindex $pa3 0 0] [lindex $pa2 0 0] [lindex $pa1 0 1]] uppad [list $x_pad(sp2)] pad [list [lindex $c2 1]] via [list $x_s_a_down [lindex $c1 1] [lindex $c3 0]] \
+        s_b 4 up [list [lindex $pb3 0 2] [lindex $pb2 0 2] [lindex $pb1 0 0]] uppad [list $x_pad(sp1)] down [list [lindex $c2 0] [lindex $c2 2]] pad [list [lindex $c1 1] [lindex $c3 0]] via [list $x_s_b_down] \
+        sx_a 5 up [list [lindex $pa3 0 2] [lindex $pa2 0 2]] down [list [lindex $c1 0] [lindex $c3 1]] \
+        sx_b 6 up [list [lindex $pb3 0 0] [lindex $pb2 0 0]] via [list [lindex $csa 2]] \
         sae 2 uppad [list $x_pad(sae_a) $x_pad(sae_b)] via [list $x_sw_sae] \
     ]
     set routes_left $channel_routes
@@ -482,9 +501,12 @@ proc draw_amp {} {
     }
 
     # s_a, s_b and sa_en between the latch and the logic
-    amp_vwire m2 $x_s_a_down [dict get $c(da) pad] $chan(3) 0.26
+    amp_via1 $x_s_a_down $chan(3) h
+    amp_via1 $x_s_b_down $chan(4) h
+    amp_via1 $x_sa_en_up $chan(1) h
+    amp_vwire m2 $x_s_a_down $ypad $chan(3) 0.26
     amp_stack12 [dict get $c(da) pad] $ypad
-    amp_vwire m2 $x_s_b_down [dict get $c(db) pad] $chan(4) 0.26
+    amp_vwire m2 $x_s_b_down $ypad $chan(4) 0.26
     amp_stack12 [dict get $c(db) pad] $ypad
     amp_via1 $x_sa_en_up $track(4) h
     amp_vwire m2 $x_sa_en_up $track(4) $chan(1) 0.26
@@ -497,10 +519,10 @@ proc draw_amp {} {
     set x_gate_az 16.8
 
     # pair gates to the preamplifier outputs
-    amp_mcon [lindex $gsa 2] $ysap
+    amp_mcon [lindex $gsa 1] $ysap
     amp_via1 $x_out_n $ysap h
-    amp_hwire m1 $ysap $x_out_n [lindex $gsa 2]
-    amp_hwire m1 $y_outp [lindex $gsa 1] $x_out_p
+    amp_hwire m1 $ysap $x_out_n [lindex $gsa 1]
+    amp_hwire m1 $y_outp [lindex $gsa 0] $x_out_p
     amp_via1 $x_out_p $y_outp h
 
     # tail fingers
@@ -546,43 +568,40 @@ proc draw_amp {} {
     set yL [expr {$yLp + 0.275}]
     set yU [expr {$yL + $pre_w + 0.6}]
     set yUp [expr {$yU + $pre_w + 0.275}]
-    set pre_x0 [expr {$centre - (4 * $pre_l + 5 * 0.29) / 2.0}]
-    lassign [amp_island n $pre_x0 $yL $pre_w [lrepeat 4 $pre_l]] cl gl
-    lassign [amp_island n $pre_x0 $yU $pre_w [lrepeat 4 $pre_l]] cu gu
-    foreach i {1 2} {
+    set pre_two [expr {2 * $pre_l + 0.87}]
+    set pre_x0 [expr {$centre - $pre_two / 2.0}]
+    lassign [amp_island n $pre_x0 $yL $pre_w [list $pre_l $pre_l]] cl gl
+    lassign [amp_island n $pre_x0 $yU $pre_w [list $pre_l $pre_l]] cu gu
+    foreach i {0 1} {
         amp_gateline [lindex $gl $i] $pre_l $yLp $yL
         amp_gatepad [lindex $gl $i] $pre_l $yLp
-    }
-    foreach i {0 1 2 3} {
         amp_gateline [lindex $gu $i] $pre_l [expr {$yU + $pre_w}] $yUp
         amp_gatepad [lindex $gu $i] $pre_l $yUp
     }
-    foreach i {0 3} {
-        amp_gateline [lindex $gl $i] $pre_l [expr {$yL + $pre_w}] $yU
-    }
     set rail5 [expr {$yUp + 0.7}]
-    foreach i {0 3} {
-        amp_vwire li [lindex $gu $i] $yUp $rail5 0.17
-    }
-    foreach row [list $yL $yU] cs [list $cl $cu] {
-        amp_hwire li [expr {$row + 0.3}] [lindex $cs 0] [lindex $cs 1] 0.17
-        amp_hwire li [expr {$row + 0.3}] [lindex $cs 3] [lindex $cs 4] 0.17
+
+    # dummies: one gate per row end, the two rows' gates joined across the gap
+    set yLg [expr {$yL + $pre_w + 0.275}]
+    foreach xd [list [expr {$pre_x0 - 0.3 - $pre_l - 0.58}] [expr {$pre_x0 + $pre_two + 0.3}]] {
+        amp_dummy $pre_l $xd $yU $pre_w top $yUp $rail5
+        amp_dummy $pre_l $xd $yL $pre_w top $yLg ""
+        amp_gateline [expr {$xd + 0.29 + $pre_l / 2.0}] $pre_l $yLg $yU
     }
 
     # inputs: upper row straight out, lower row crossing under in li
-    amp_vwire li [lindex $gl 1] $y_in_n $yLp 0.17
-    amp_mcon [lindex $gl 1] $y_in_n h
-    amp_hwire m1 $y_in_n [lindex $gl 1] $x_in_n
+    amp_vwire li [lindex $gl 0] $y_in_n $yLp 0.17
+    amp_mcon [lindex $gl 0] $y_in_n h
+    amp_hwire m1 $y_in_n [lindex $gl 0] $x_in_n
     amp_via1 $x_in_n $y_in_n h
-    amp_vwire li [lindex $gl 2] $y_in_p $yLp 0.17
-    amp_mcon [lindex $gl 2] $y_in_p h
-    amp_hwire m1 $y_in_p $x_in_p [lindex $gl 2]
+    amp_vwire li [lindex $gl 1] $y_in_p $yLp 0.17
+    amp_mcon [lindex $gl 1] $y_in_p h
+    amp_hwire m1 $y_in_p $x_in_p [lindex $gl 1]
     amp_via1 $x_in_p $y_in_p h
-    amp_mcon [lindex $gu 1] $yUp h
-    amp_hwire m1 $yUp $x_in_p [lindex $gu 1]
+    amp_mcon [lindex $gu 0] $yUp h
+    amp_hwire m1 $yUp $x_in_p [lindex $gu 0]
     amp_via1 $x_in_p $yUp h
-    amp_mcon [lindex $gu 2] $yUp h
-    amp_hwire m1 $yUp [lindex $gu 2] $x_in_n
+    amp_mcon [lindex $gu 1] $yUp h
+    amp_hwire m1 $yUp [lindex $gu 1] $x_in_n
     amp_via1 $x_in_n $yUp h
 
     # outputs: each row's ends to the verticals
@@ -590,22 +609,22 @@ proc draw_amp {} {
     amp_mcon [lindex $cu 0] $y h
     amp_hwire m1 $y $x_out_n [lindex $cu 0]
     amp_via1 $x_out_n $y h
-    amp_mcon [lindex $cu 4] $y h
-    amp_hwire m1 $y [lindex $cu 4] $x_out_p
+    amp_mcon [lindex $cu 2] $y h
+    amp_hwire m1 $y [lindex $cu 2] $x_out_p
     amp_via1 $x_out_p $y h
     set y [expr {$yL + 0.5}]
     amp_mcon [lindex $cl 0] $y h
     amp_hwire m1 $y [lindex $cl 0] $x_out_p
     amp_via1 $x_out_p $y h
     set y [expr {$yL + $pre_w - 0.5}]
-    amp_mcon [lindex $cl 4] $y h
-    amp_hwire m1 $y $x_out_n [lindex $cl 4]
+    amp_mcon [lindex $cl 2] $y h
+    amp_hwire m1 $y $x_out_n [lindex $cl 2]
     amp_via1 $x_out_n $y h
 
     # tail node up the centre line
     amp_stack12 [lindex $cf 1] $yfm
-    amp_stack12 [lindex $cl 2] [expr {$yL + $pre_w / 2.0}]
-    amp_stack12 [lindex $cu 2] [expr {$yU + $pre_w / 2.0}]
+    amp_stack12 [lindex $cl 1] [expr {$yL + $pre_w / 2.0}]
+    amp_stack12 [lindex $cu 1] [expr {$yU + $pre_w / 2.0}]
     amp_vwire m2 $centre $yfm [expr {$yU + $pre_w / 2.0}] 0.26
     amp_rail p $rail5 $rail_width $slice_width
 
@@ -727,7 +746,7 @@ proc draw_amp {} {
     amp_hwire m2 $yinv $xrt(azi2p) $x_gate_az 0.26
     amp_via1 $x_gate_az $lane(4) h
     amp_hwire m1 $lane(4) $xpad5(azp) $x_gate_az
-    amp_vwire m2 $x_gate_az [dict get $c(k2) pad] $yinv 0.26
+    amp_vwire m2 $x_gate_az $ypad $yinv 0.26
     amp_hwire m2 $ypad [dict get $c(k2) pad] $x_gate_az 0.26
     amp_stack12 [dict get $c(k2) pad] $ypad
 
