@@ -553,9 +553,13 @@ proc draw_amp {} {
     amp_gateline [lindex $gf 0] 0.15 $ysa3 $yf
     amp_gatepad [lindex $gf 0] 0.15 $ysa3
     amp_mcon [lindex $gf 0] $ysa3 h
-    amp_hwire m1 $ysa3 [lindex $gf 0] $x_sw_en
+    amp_hwire m1 $ysa3 [expr {$slice_width - $x_sw_en}] $x_sw_en
     amp_via1 $x_sw_en $ysa3 h
     amp_vwire m2 $x_sw_en $ysw_top $ysa3 0.26
+
+    # the enable line and its riser cross the left side alike
+    amp_via1 [expr {$slice_width - $x_sw_en}] $ysa3 h
+    amp_vwire m2 [expr {$slice_width - $x_sw_en}] $ysw_top $ysa3 0.26
     set yfm [expr {$yf + 0.5}]
     amp_stack12 [lindex $cf 0] $yfm
     amp_vwire m2 [lindex $cf 0] $ysink $yfm 0.26
@@ -735,7 +739,7 @@ proc draw_amp {} {
     amp_hwire m2 $yinv $xrt(isoinvp) $x_iso_b_down 0.26
     amp_vwire m2 $x_iso_b_down $lane(3) $yinv 0.26
     amp_via1 $x_iso_b_down $lane(3) h
-    amp_hwire m1 $lane(3) $x_iso_b_down $xpad5(holdn)
+    amp_hwire m1 $lane(3) $x_iso_b_down [expr {$slice_width - $x_iso_b_down}]
     set x_az_b 15.0
     amp_stack12 $xrt(azi1p) $yinv
     amp_hwire m2 $yinv $xrt(azi1p) $x_az_b 0.26
@@ -745,8 +749,13 @@ proc draw_amp {} {
     amp_stack12 $xrt(azi2p) $yinv
     amp_hwire m2 $yinv $xrt(azi2p) $x_gate_az 0.26
     amp_via1 $x_gate_az $lane(4) h
-    amp_hwire m1 $lane(4) $xpad5(azp) $x_gate_az
+    amp_hwire m1 $lane(4) [expr {$slice_width - $x_gate_az}] $x_gate_az
     amp_vwire m2 $x_gate_az $ypad $yinv 0.26
+
+    # gate_az switches as auto-zero opens: a mirrored riser on the left edge
+    # gives both halves the same coupling from it
+    amp_via1 [expr {$slice_width - $x_gate_az}] $lane(4) h
+    amp_vwire m2 [expr {$slice_width - $x_gate_az}] $ypad $lane(4) 0.26
     amp_hwire m2 $ypad [dict get $c(k2) pad] $x_gate_az 0.26
     amp_stack12 [dict get $c(k2) pad] $ypad
 
@@ -839,7 +848,7 @@ proc amp_labels {geometry rail1 rail2 rail3 rail4 rail5 rail6 rail7} {
     set height [dict get $geometry height]
 
     # supply straps tie the rails of each supply together
-    set x_vss 0.4
+    set x_vss 0.38
     set x_vdd 17.3
     amp_vwire m2 $x_vss $rail1 $rail7 0.26
     foreach y [list $rail1 $rail3 $rail4 $rail5 $rail7] {
