@@ -212,8 +212,8 @@ proc draw_amp {} {
     set sn_l 0.15
     set tail_w 1.5
     set tail_l 0.5
-    set res_segments 9
-    set res_segment_l 6.11
+    set res_columns 9
+    set res_column_l 6.458
     set cap_side 4.16
 
     cellname create sense_amp
@@ -632,35 +632,39 @@ proc draw_amp {} {
     amp_vwire m2 $centre $yfm [expr {$yU + $pre_w / 2.0}] 0.26
     amp_rail p $rail5 $rail_width $slice_width
 
-    # load resistors in series segments, mirrored
+    # load resistors, folded by the kit's generator into one serpentine each
+    # (a single pair of heads, as in the schematic), mirrored
     set yr0 [expr {$rail5 + 0.8}]
-    set res_h [expr {$res_segment_l + 4.32}]
-    set res_width [expr {0.35 + 0.83 * ($res_segments - 1)}]
-    set res_gap 0.6
-    box values [amp_num [expr {$centre - $res_gap - $res_width}]]um [amp_num $yr0]um [amp_num [expr {$centre - $res_gap - $res_width}]]um [amp_num $yr0]um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rln w 0.35 l $res_segment_l nx $res_segments guard 0
+    set res_h [expr {$res_column_l + 0.002}]
+    set res_width [expr {0.35 + 0.83 * ($res_columns - 1)}]
+    set res_gap 0.9
+    set x_rln [expr {$centre - $res_gap - $res_width}]
+    box values [amp_num $x_rln]um [amp_num $yr0]um [amp_num $x_rln]um [amp_num $yr0]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rln w 0.35 l $res_column_l nx $res_columns snake 1 guard 0
     box values [amp_num [expr {$centre + $res_gap}]]um [amp_num $yr0]um [amp_num [expr {$centre + $res_gap}]]um [amp_num $yr0]um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rlp w 0.35 l $res_segment_l nx $res_segments guard 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rlp w 0.35 l $res_column_l nx $res_columns snake 1 guard 0
+    select cell rlp
+    sideways
+    select clear
+    set x_head_out [expr {$x_rln + 0.175}]
+    set x_head_vdd [expr {$x_rln + $res_width - 0.175}]
     set y_head_low [expr {$yr0 + 1.08}]
     set y_head_high [expr {$yr0 + $res_h - 1.08}]
-    for {set k 0} {$k < $res_segments} {incr k} {
-        set xr($k) [expr {$centre - $res_gap - $res_width + 0.175 + 0.83 * $k}]
+    set x_out_via [expr {$x_head_out + 0.5}]
+    foreach x [list $x_head_out [expr {$slice_width - $x_head_out}]] xv [list $x_out_via [expr {$slice_width - $x_out_via}]] {
+        amp_mcon $x $y_head_low
+        amp_hwire m1 $y_head_low $x $xv 0.29
+        amp_via1 $xv $y_head_low h
     }
-    set last [expr {$res_segments - 1}]
-    for {set k 0} {$k < $last} {incr k} {
-        set y [expr {($last - $k) % 2 == 1 ? $y_head_low : $y_head_high}]
-        amp_hwire m1 $y $xr($k) $xr([expr {$k + 1}]) 0.3
-        amp_hwire m1 $y [expr {$slice_width - $xr($k)}] [expr {$slice_width - $xr([expr {$k + 1}])}] 0.3
-    }
-    amp_via1 $xr(0) $y_head_low
-    amp_via1 [expr {$slice_width - $xr(0)}] $y_head_low
-    amp_hwire m2 $y_head_low $xr(0) $x_out_n 0.26
-    amp_hwire m2 $y_head_low $x_out_p [expr {$slice_width - $xr(0)}] 0.26
+    amp_hwire m2 $y_head_low $x_out_via $x_out_n 0.26
+    amp_hwire m2 $y_head_low $x_out_p [expr {$slice_width - $x_out_via}] 0.26
 
     # auto-zero switches, isolation, holders and equalizer
     set rail6 [expr {$yr0 + $res_h + 0.9}]
-    amp_vwire m1 $xr($last) $y_head_high $rail6 0.25
-    amp_vwire m1 [expr {$slice_width - $xr($last)}] $y_head_high $rail6 0.25
+    foreach x [list $x_head_vdd [expr {$slice_width - $x_head_vdd}]] {
+        amp_mcon $x $y_head_high
+        amp_vwire m1 $x $y_head_high $rail6 0.29
+    }
     amp_rail n $rail6 $rail_width $slice_width
     for {set i 1} {$i <= 4} {incr i} {
         set lane($i) [expr {$rail6 + 0.25 + 0.4 * $i}]
