@@ -682,21 +682,31 @@ proc draw_amp {} {
         azn     11.2  1.5  in_n    out_p   G
         holdn   12.28 0.42 plate_n vdd     L
         azi1p   14.0  0.84 vdd     az_b    R
-        azi2p   15.3  1.5  vdd     gate_az R
+        azi2p   15.3  1.5  vdd     gate_az U
     }
     foreach {name x0 w left right padat} $devices {
         lassign [amp_island p $x0 $yp5 $w {0.15}] cs gs
         set xl($name) [lindex $cs 0]
         set xrt($name) [lindex $cs 1]
         set xg [lindex $gs 0]
-        amp_gateline $xg 0.15 $ypad5 $yp5
-        switch $padat {
-            L {set xp [lindex $cs 0]}
-            R {set xp [lindex $cs 1]}
-            default {set xp $xg}
+        if {$padat eq "U"} {
+            # pad in the channel above, over the source, which leaves by the rail below
+            set ypu [expr {$yp5 + $w + 0.4}]
+            set xp [lindex $cs 0]
+            amp_gateline $xg 0.15 [expr {$yp5 + $w}] $ypu
+            amp_gatepad $xg 0.15 $ypu $xp
+            set xpad5($name) $xp
+            set ypad5u($name) $ypu
+        } else {
+            amp_gateline $xg 0.15 $ypad5 $yp5
+            switch $padat {
+                L {set xp [lindex $cs 0]}
+                R {set xp [lindex $cs 1]}
+                default {set xp $xg}
+            }
+            amp_gatepad $xg 0.15 $ypad5 $xp
+            set xpad5($name) $xp
         }
-        amp_gatepad $xg 0.15 $ypad5 $xp
-        set xpad5($name) $xp
         set top5($name) [expr {$yp5 + $w}]
         foreach x [list [lindex $cs 0] [lindex $cs 1]] net [list $left $right] {
             if {$net eq "vdd"} {
@@ -744,12 +754,7 @@ proc draw_amp {} {
     amp_vwire m2 $x_iso_b_down $lane(3) $yinv 0.26
     amp_via1 $x_iso_b_down $lane(3) h
     amp_hwire m1 $lane(3) $x_iso_b_down [expr {$slice_width - $x_iso_b_down}]
-    set x_az_b 15.0
-    amp_stack12 $xrt(azi1p) $yinv
-    amp_hwire m2 $yinv $xrt(azi1p) $x_az_b 0.26
-    amp_vwire m2 $x_az_b $ypad5 $yinv 0.26
-    amp_hwire m2 $ypad5 $x_az_b $xpad5(azi2p) 0.26
-    amp_stack12 $xpad5(azi2p) $ypad5
+    amp_hwire li $ypad5u(azi2p) $xrt(azi1p) $xpad5(azi2p) 0.17
     amp_stack12 $xrt(azi2p) $yinv
     amp_hwire m2 $yinv $xrt(azi2p) $x_gate_az 0.26
     amp_via1 $x_gate_az $lane(4) h
