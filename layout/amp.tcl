@@ -754,6 +754,8 @@ proc draw_amp {} {
     amp_vwire m2 $x_iso_b_down $lane(3) $yinv 0.26
     amp_via1 $x_iso_b_down $lane(3) h
     amp_hwire m1 $lane(3) $x_iso_b_down [expr {$slice_width - $x_iso_b_down}]
+    amp_via1 [expr {$slice_width - $x_iso_b_down}] $lane(3) h
+    amp_vwire m2 [expr {$slice_width - $x_iso_b_down}] $lane(3) $yinv 0.26
     amp_hwire li $ypad5u(azi2p) $xrt(azi1p) $xpad5(azi2p) 0.17
     amp_stack12 $xrt(azi2p) $yinv
     amp_hwire m2 $yinv $xrt(azi2p) $x_gate_az 0.26
@@ -800,6 +802,12 @@ proc draw_amp {} {
         amp_vwire m2 $x $y_high $height 0.4
         amp_hwire m2 $y_high $x $xs 0.32
         amp_stack12 $xs $y_high
+    }
+
+    # vdd shields between the plate risers and the inverters at the sides
+    foreach x [list 4.0 [expr {$slice_width - 4.0}]] {
+        amp_via1 $x $rail6
+        amp_vwire m2 $x $rail6 [expr {$yn5 - 0.2}] 0.26
     }
 
     # nwell of the input band
