@@ -215,13 +215,15 @@ proc draw_amp {} {
     set res_columns 9
     set res_column_l 6.458
     set cap_side 4.16
+    set switch_w 2.0
+    set foot_w 1.0
 
     cellname create sense_amp
     load sense_amp
     box values 0 0 0 0
 
     # decision buffers, output latch and enable keeper
-    set rail1 0.24
+    set rail1 0.30
     set ybn 0.80
     set ypad [expr {$ybn + 1.0 + 0.36}]
     for {set i 1} {$i <= 4} {incr i} {
@@ -406,11 +408,11 @@ proc draw_amp {} {
     set y_sa_high [expr {$yb_sa + $sa_w - 0.45}]
 
     # sense enable and enable switches below the tail of the pair
-    lassign [amp_island n 12.0 $yb_sa 2.0 {0.15 0.15}] csw gsw
+    lassign [amp_island n 12.0 $yb_sa $switch_w {0.15 0.15}] csw gsw
     amp_gateline [lindex $gsw 0] 0.15 $ysad $yb_sa
     amp_gatepad [lindex $gsw 0] 0.15 $ysad
-    set ysw_top [expr {$yb_sa + 2.0 + 0.275}]
-    amp_gateline [lindex $gsw 1] 0.15 [expr {$yb_sa + 2.0}] $ysw_top
+    set ysw_top [expr {$yb_sa + $switch_w + 0.275}]
+    amp_gateline [lindex $gsw 1] 0.15 [expr {$yb_sa + $switch_w}] $ysw_top
     amp_gatepad [lindex $gsw 1] 0.15 $ysw_top
     amp_vwire li [lindex $csw 2] $rail3 [expr {$yb_sa + 0.2}] 0.17
 
@@ -549,7 +551,7 @@ proc draw_amp {} {
     # foot switch, its gate on the enable line below it
     set ysa3 [expr {$yvb + 0.55}]
     set yf [expr {$ysa3 + 0.275}]
-    lassign [amp_island n [expr {$centre - 0.585}] $yf 1.0 {0.15}] cf gf
+    lassign [amp_island n [expr {$centre - 0.585}] $yf $foot_w {0.15}] cf gf
     amp_gateline [lindex $gf 0] 0.15 $ysa3 $yf
     amp_gatepad [lindex $gf 0] 0.15 $ysa3
     amp_mcon [lindex $gf 0] $ysa3 h
@@ -566,7 +568,7 @@ proc draw_amp {} {
     amp_via1 [lindex $cf 0] $ysink h
 
     # preamplifier: cross quad of two rows with end dummies
-    set y_in_p [expr {$yf + 1.0 + 0.35}]
+    set y_in_p [expr {$yf + $foot_w + 0.35}]
     set y_in_n [expr {$y_in_p + 0.4}]
     set yLp [expr {$y_in_n + 0.45}]
     set yL [expr {$yLp + 0.275}]
@@ -818,7 +820,7 @@ proc draw_amp {} {
     amp_stack12 $x_q [expr {$ybn + 0.5}]
     amp_vwire m2 $x_q 0 [expr {$ybn + 0.5}] 0.26
 
-    set amp_geometry [list centre $centre yr0 $yr0 res_h $res_h height $height \
+    set amp_geometry [list centre $centre cap_side $cap_side yr0 $yr0 res_h $res_h height $height \
         x_in_p $x_in_p x_in_n $x_in_n plate_x [list $xrt(holdp) $xl(holdn)] yu1 $yu1 yu2 $yu2 \
         lanes [array get lane] yvb $yvb sae $chan(2) x_q $x_q]
     amp_caps $amp_geometry
@@ -829,15 +831,20 @@ proc amp_caps {geometry} {
     set centre [dict get $geometry centre]
     set yc [expr {[dict get $geometry yr0] + [dict get $geometry res_h] / 2.0}]
     set offset 3.0
-    set half_capm 2.08
+    set cap_side [dict get $geometry cap_side]
+    set half_capm [expr {$cap_side / 2.0}]
 
     # one unit each side, mirrored, bottom plate tab on the outer side
     foreach {name side x_in x_plate} [list xcp -1 [dict get $geometry x_in_p] [lindex [dict get $geometry plate_x] 0] \
                                            xcn 1 [dict get $geometry x_in_n] [lindex [dict get $geometry plate_x] 1]] {
         set xcap [expr {$centre + $side * $offset}]
+        # the generator's outline is the plate plus 0.2 um, and 1.66 um on the
+        # side of its bottom plate tab; it is flipped in place
         set xorigin [expr {$xcap + $side * 0.73}]
-        box values [amp_num [expr {$xorigin - 3.01}]]um [amp_num [expr {$yc - 2.28}]]um [amp_num [expr {$xorigin - 3.01}]]um [amp_num [expr {$yc - 2.28}]]um
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 4.16 l 4.16
+        set half_w [expr {($cap_side + 1.86) / 2.0}]
+        set half_h [expr {$half_capm + 0.2}]
+        box values [amp_num [expr {$xorigin - $half_w}]]um [amp_num [expr {$yc - $half_h}]]um [amp_num [expr {$xorigin - $half_w}]]um [amp_num [expr {$yc - $half_h}]]um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $cap_side l $cap_side
         if {$side < 0} {
             select cell $name
             sideways
