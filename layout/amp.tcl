@@ -212,8 +212,8 @@ proc draw_amp {} {
     set sn_l 0.15
     set tail_w 1.5
     set tail_l 0.5
-    set res_columns 9
-    set res_column_l 6.458
+    set res_columns 6
+    set res_column_l 9.752
     set cap_side 4.16
     set switch_w 2.0
     set foot_w 1.0
@@ -634,38 +634,44 @@ proc draw_amp {} {
     amp_vwire m2 $centre $yfm [expr {$yU + $pre_w / 2.0}] 0.26
     amp_rail p $rail5 $rail_width $slice_width
 
-    # load resistors, folded by the kit's generator into one serpentine each
-    # (a single pair of heads, as in the schematic), mirrored
-    set yr0 [expr {$rail5 + 0.8}]
+    # load resistors beside the quad, folded by the kit's generator into one
+    # serpentine each (a single pair of heads, as in the schematic), mirrored
+    # and turned over so that both heads are at the top: the inner one is the
+    # output, on the upper row's output line, the outer one rises to vdd
     set res_h [expr {$res_column_l + 0.002}]
     set res_width [expr {0.35 + 0.83 * ($res_columns - 1)}]
-    set res_gap 0.9
-    set x_rln [expr {$centre - $res_gap - $res_width}]
+    set yr0 [expr {$rail4 + 0.8}]
+    set x_rln 1.6
+    set x_rlp [expr {$slice_width - $x_rln - $res_width}]
     box values [amp_num $x_rln]um [amp_num $yr0]um [amp_num $x_rln]um [amp_num $yr0]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rln w 0.35 l $res_column_l nx $res_columns snake 1 guard 0
-    box values [amp_num [expr {$centre + $res_gap}]]um [amp_num $yr0]um [amp_num [expr {$centre + $res_gap}]]um [amp_num $yr0]um
+    select cell rln
+    upsidedown
+    select clear
+    box values [amp_num $x_rlp]um [amp_num $yr0]um [amp_num $x_rlp]um [amp_num $yr0]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rlp w 0.35 l $res_column_l nx $res_columns snake 1 guard 0
     select cell rlp
     sideways
+    upsidedown
     select clear
-    set x_head_out [expr {$x_rln + 0.175}]
-    set x_head_vdd [expr {$x_rln + $res_width - 0.175}]
-    set y_head_low [expr {$yr0 + 1.08}]
-    set y_head_high [expr {$yr0 + $res_h - 1.08}]
-    set x_out_via [expr {$x_head_out + 0.5}]
-    foreach x [list $x_head_out [expr {$slice_width - $x_head_out}]] xv [list $x_out_via [expr {$slice_width - $x_out_via}]] {
-        amp_mcon $x $y_head_low
-        amp_hwire m1 $y_head_low $x $xv 0.29
-        amp_via1 $xv $y_head_low h
+    set x_head_out [expr {$x_rln + $res_width - 0.175}]
+    set x_head_vdd [expr {$x_rln + 0.175}]
+    set y_head_out [expr {$yU + $pre_w / 2.0}]
+    set y_head_vdd [expr {$yr0 + $res_h - 1.08}]
+    foreach x [list $x_head_out [expr {$slice_width - $x_head_out}]] xv [list $x_out_n $x_out_p] {
+        amp_mcon $x $y_head_out h
+        amp_hwire m1 $y_head_out $x $xv
     }
-    amp_hwire m2 $y_head_low $x_out_via $x_out_n 0.26
-    amp_hwire m2 $y_head_low $x_out_p [expr {$slice_width - $x_out_via}] 0.26
 
     # auto-zero switches, isolation, holders and equalizer
-    set rail6 [expr {$yr0 + $res_h + 0.9}]
-    foreach x [list $x_head_vdd [expr {$slice_width - $x_head_vdd}]] {
-        amp_mcon $x $y_head_high
-        amp_vwire m1 $x $y_head_high $rail6 0.29
+    set rail6 [expr {$rail5 + 1.2}]
+    set x_vdd_up [expr {$x_head_vdd + 0.45}]
+    foreach x [list $x_head_vdd [expr {$slice_width - $x_head_vdd}]] xv [list $x_vdd_up [expr {$slice_width - $x_vdd_up}]] {
+        amp_mcon $x $y_head_vdd h
+        amp_hwire m1 $y_head_vdd $x $xv 0.29
+        amp_via1 $xv $y_head_vdd h
+        amp_vwire m2 $xv $y_head_vdd $rail6 0.26
+        amp_via1 $xv $rail6
     }
     amp_rail n $rail6 $rail_width $slice_width
     for {set i 1} {$i <= 4} {incr i} {
@@ -820,7 +826,7 @@ proc draw_amp {} {
     amp_stack12 $x_q [expr {$ybn + 0.5}]
     amp_vwire m2 $x_q 0 [expr {$ybn + 0.5}] 0.26
 
-    set amp_geometry [list centre $centre cap_side $cap_side yr0 $yr0 res_h $res_h height $height \
+    set amp_geometry [list centre $centre cap_side $cap_side rail5 $rail5 y_in_p $y_in_p y_in_n $y_in_n yr0 $yr0 res_h $res_h height $height \
         x_in_p $x_in_p x_in_n $x_in_n plate_x [list $xrt(holdp) $xl(holdn)] yu1 $yu1 yu2 $yu2 \
         lanes [array get lane] yvb $yvb sae $chan(2) x_q $x_q]
     amp_caps $amp_geometry
@@ -829,7 +835,7 @@ proc draw_amp {} {
 
 proc amp_caps {geometry} {
     set centre [dict get $geometry centre]
-    set yc [expr {[dict get $geometry yr0] + [dict get $geometry res_h] / 2.0}]
+    set yc [expr {[dict get $geometry rail5] - 2.58 - ([dict get $geometry cap_side] - 4.16) / 2.0}]
     set offset 3.0
     set cap_side [dict get $geometry cap_side]
     set half_capm [expr {$cap_side / 2.0}]
@@ -860,7 +866,8 @@ proc amp_caps {geometry} {
         amp_via1 $x_plate $yplate h
 
         # top plate through met4 down to the input vertical
-        set ys [expr {$yc - $half_capm - 1.34 - 0.3}]
+        set ys [dict get $geometry y_in_n]
+        amp_rect m2 [expr {$x_in - 0.16}] [expr {[dict get $geometry y_in_p] - 0.16}] [expr {$x_in + 0.16}] [expr {$ys + 0.2}]
         amp_via2 $x_in $ys
         amp_via3 $x_in $ys
         amp_vwire m4 $x_in [expr {$ys - 0.25}] [expr {$yc - 1.6}] 0.5
