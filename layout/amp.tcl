@@ -528,7 +528,7 @@ proc draw_amp {} {
     amp_via1 $x_out_p $y_outp h
 
     # tail fingers
-    set rail4 [expr {$ysap + 1.0}]
+    set rail4 [expr {$ysap + 1.3}]
     amp_rail p $rail4 $rail_width $slice_width
     set yb_t [expr {$rail4 + 0.6}]
     set tail_x0 [expr {$centre - (4 * $tail_l + 5 * 0.29) / 2.0}]

@@ -12,12 +12,16 @@ refused by ``signoff run build/scratch/sense_amp.toml --only drc,lvs``:
 layout". The check compares the summed length after series merging, within
 1 %.
 
-Each load is now one serpentine of the generator (``snake 1``, nine columns of
-6.458 um), one device with one pair of heads. Magic extracts it as l=55.02,
-which the same run matches, and it simulates as the schematic's device. It is
-6.99 by 6.46 um against 6.99 by 10.43 um for the segments.
+Each load is now one serpentine of the generator (``snake 1``), one device
+with one pair of heads, which simulates as the schematic's device. The
+generator's l is the length of one column, and Magic's extracted length falls
+short of the columns' sum by 0.39 to 0.70 um a bend depending on the column
+count, so it was set from a trial extraction: six columns of 9.752 um extract
+as l=54.99, which the same run matches. Each load is 4.5 by 9.75 um and stands
+beside the preamplifier quad, with both heads at the top.
 
 Two rules came with it. The two loads' rpm layers must be 0.84 um apart, and
-Magic grows rpm up to 0.46 um past the poly at the heads, so the loads stand
-1.8 um apart about the centre line (rpm.2). The rpm must also stay 0.525 um
-from the n+ tap of the vdd rail above (rpm.3 with nsd.5a).
+Magic grows rpm up to 0.46 um past the poly at the heads (rpm.2). The rpm must
+stay 0.525 um from n+ diffusion (rpm.3 with nsd.5a), which sets the loads'
+inner edges 0.8 um from the quad's dummy islands; in the first drawing it had
+also held the resistor band 0.9 um below the n tap of the vdd rail above it.
