@@ -204,19 +204,25 @@ proc draw_amp {} {
     set rail_width 0.48
     set track_pitch 0.40
 
-    set pre_w 2.0
+    set pre_w 4.0
     set pre_l 0.3
-    set sa_w 1.875
+    set sa_w 3.75
     set sa_l 0.4
     set sn_w 1.0
     set sn_l 0.15
     set tail_w 1.5
     set tail_l 0.5
+
+    # the generator's l is one column of the serpentine; six columns of this
+    # length extract as l=54.99 for the schematic's 55
     set res_columns 6
     set res_column_l 9.752
     set cap_side 4.16
     set switch_w 2.0
     set foot_w 1.0
+
+    set pre_fw [expr {$pre_w / 2.0}]
+    set sa_fw [expr {$sa_w / 2.0}]
 
     cellname create sense_amp
     load sense_amp
@@ -251,7 +257,6 @@ proc draw_amp {} {
     }
     foreach {name x0 ln wn lp wp side} $columns {
         set c($name) [amp_column $x0 $ln $wn $lp $wp $side $ybn $ybp $ypad]
-        set top($name) [expr {$ybp + $wp}]
     }
 
     # supplies
@@ -395,17 +400,17 @@ proc draw_amp {} {
     set yb_sa [expr {$rail3 + 0.9}]
     set sa_four [expr {4 * $sa_l + 5 * 0.29}]
     set sa_x0 [expr {$centre - $sa_four / 2.0}]
-    lassign [amp_island n $sa_x0 $yb_sa $sa_w [lrepeat 4 $sa_l]] csa gsa
-    set ysap [expr {$yb_sa + $sa_w + 0.275}]
+    lassign [amp_island n $sa_x0 $yb_sa $sa_fw [lrepeat 4 $sa_l]] csa gsa
+    set ysap [expr {$yb_sa + $sa_fw + 0.275}]
     set ysad [expr {$yb_sa - 0.275}]
     foreach i {0 1 2 3} {
-        amp_gateline [lindex $gsa $i] $sa_l [expr {$yb_sa + $sa_w}] $ysap
+        amp_gateline [lindex $gsa $i] $sa_l [expr {$yb_sa + $sa_fw}] $ysap
         amp_gatepad [lindex $gsa $i] $sa_l $ysap
     }
-    amp_dummy $sa_l [expr {$sa_x0 - 0.3 - $sa_l - 0.58}] $yb_sa $sa_w bottom $ysad $rail3
-    amp_dummy $sa_l [expr {$sa_x0 + $sa_four + 0.3}] $yb_sa $sa_w bottom $ysad $rail3
+    amp_dummy $sa_l [expr {$sa_x0 - 0.3 - $sa_l - 0.58}] $yb_sa $sa_fw bottom $ysad $rail3
+    amp_dummy $sa_l [expr {$sa_x0 + $sa_four + 0.3}] $yb_sa $sa_fw bottom $ysad $rail3
     set y_sa_low [expr {$yb_sa + 0.45}]
-    set y_sa_high [expr {$yb_sa + $sa_w - 0.45}]
+    set y_sa_high [expr {$yb_sa + $sa_fw - 0.45}]
 
     # sense enable and enable switches below the tail of the pair
     lassign [amp_island n 12.0 $yb_sa $switch_w {0.15 0.15}] csw gsw
@@ -572,25 +577,25 @@ proc draw_amp {} {
     set y_in_n [expr {$y_in_p + 0.4}]
     set yLp [expr {$y_in_n + 0.45}]
     set yL [expr {$yLp + 0.275}]
-    set yU [expr {$yL + $pre_w + 0.6}]
-    set yUp [expr {$yU + $pre_w + 0.275}]
+    set yU [expr {$yL + $pre_fw + 0.6}]
+    set yUp [expr {$yU + $pre_fw + 0.275}]
     set pre_two [expr {2 * $pre_l + 0.87}]
     set pre_x0 [expr {$centre - $pre_two / 2.0}]
-    lassign [amp_island n $pre_x0 $yL $pre_w [list $pre_l $pre_l]] cl gl
-    lassign [amp_island n $pre_x0 $yU $pre_w [list $pre_l $pre_l]] cu gu
+    lassign [amp_island n $pre_x0 $yL $pre_fw [list $pre_l $pre_l]] cl gl
+    lassign [amp_island n $pre_x0 $yU $pre_fw [list $pre_l $pre_l]] cu gu
     foreach i {0 1} {
         amp_gateline [lindex $gl $i] $pre_l $yLp $yL
         amp_gatepad [lindex $gl $i] $pre_l $yLp
-        amp_gateline [lindex $gu $i] $pre_l [expr {$yU + $pre_w}] $yUp
+        amp_gateline [lindex $gu $i] $pre_l [expr {$yU + $pre_fw}] $yUp
         amp_gatepad [lindex $gu $i] $pre_l $yUp
     }
     set rail5 [expr {$yUp + 0.7}]
 
     # dummies: one gate per row end, the two rows' gates joined across the gap
-    set yLg [expr {$yL + $pre_w + 0.275}]
+    set yLg [expr {$yL + $pre_fw + 0.275}]
     foreach xd [list [expr {$pre_x0 - 0.3 - $pre_l - 0.58}] [expr {$pre_x0 + $pre_two + 0.3}]] {
-        amp_dummy $pre_l $xd $yU $pre_w top $yUp $rail5
-        amp_dummy $pre_l $xd $yL $pre_w top $yLg ""
+        amp_dummy $pre_l $xd $yU $pre_fw top $yUp $rail5
+        amp_dummy $pre_l $xd $yL $pre_fw top $yLg ""
         amp_gateline [expr {$xd + 0.29 + $pre_l / 2.0}] $pre_l $yLg $yU
     }
 
@@ -611,7 +616,7 @@ proc draw_amp {} {
     amp_via1 $x_in_n $yUp h
 
     # outputs: each row's ends to the verticals
-    set y [expr {$yU + $pre_w / 2.0}]
+    set y [expr {$yU + $pre_fw / 2.0}]
     amp_mcon [lindex $cu 0] $y h
     amp_hwire m1 $y $x_out_n [lindex $cu 0]
     amp_via1 $x_out_n $y h
@@ -622,16 +627,16 @@ proc draw_amp {} {
     amp_mcon [lindex $cl 0] $y h
     amp_hwire m1 $y [lindex $cl 0] $x_out_p
     amp_via1 $x_out_p $y h
-    set y [expr {$yL + $pre_w - 0.5}]
+    set y [expr {$yL + $pre_fw - 0.5}]
     amp_mcon [lindex $cl 2] $y h
     amp_hwire m1 $y $x_out_n [lindex $cl 2]
     amp_via1 $x_out_n $y h
 
     # tail node up the centre line
     amp_stack12 [lindex $cf 1] $yfm
-    amp_stack12 [lindex $cl 1] [expr {$yL + $pre_w / 2.0}]
-    amp_stack12 [lindex $cu 1] [expr {$yU + $pre_w / 2.0}]
-    amp_vwire m2 $centre $yfm [expr {$yU + $pre_w / 2.0}] 0.26
+    amp_stack12 [lindex $cl 1] [expr {$yL + $pre_fw / 2.0}]
+    amp_stack12 [lindex $cu 1] [expr {$yU + $pre_fw / 2.0}]
+    amp_vwire m2 $centre $yfm [expr {$yU + $pre_fw / 2.0}] 0.26
     amp_rail p $rail5 $rail_width $slice_width
 
     # load resistors beside the quad, folded by the kit's generator into one
@@ -656,7 +661,7 @@ proc draw_amp {} {
     select clear
     set x_head_out [expr {$x_rln + $res_width - 0.175}]
     set x_head_vdd [expr {$x_rln + 0.175}]
-    set y_head_out [expr {$yU + $pre_w / 2.0}]
+    set y_head_out [expr {$yU + $pre_fw / 2.0}]
     set y_head_vdd [expr {$yr0 + $res_h - 1.08}]
     foreach x [list $x_head_out [expr {$slice_width - $x_head_out}]] xv [list $x_out_n $x_out_p] {
         amp_mcon $x $y_head_out h
@@ -826,7 +831,7 @@ proc draw_amp {} {
     amp_stack12 $x_q [expr {$ybn + 0.5}]
     amp_vwire m2 $x_q 0 [expr {$ybn + 0.5}] 0.26
 
-    set amp_geometry [list centre $centre cap_side $cap_side rail5 $rail5 y_in_p $y_in_p y_in_n $y_in_n yr0 $yr0 res_h $res_h height $height \
+    set amp_geometry [list centre $centre cap_side $cap_side rail5 $rail5 y_in_p $y_in_p y_in_n $y_in_n height $height \
         x_in_p $x_in_p x_in_n $x_in_n plate_x [list $xrt(holdp) $xl(holdn)] yu1 $yu1 yu2 $yu2 \
         lanes [array get lane] yvb $yvb sae $chan(2) x_q $x_q]
     amp_caps $amp_geometry
