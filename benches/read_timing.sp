@@ -191,6 +191,7 @@ vprobe probe 0 {vdd}
 .control
 set num_threads=1
 save v(bl0) v(blb0) v(wl0) v(sae) v(q) v(rbl) v(xcell0.q) i(vprobe) i(vdec) i(vtim) i(vpre_supply)
++ v(xslice.xsa.out_p) v(xslice.xsa.out_n)
 * the step follows the truncation error, held tight, instead of a fixed 10 ps
 option trtol=1
 tran 10p 18n 0 300p
@@ -231,6 +232,7 @@ if ok
   let charge_decoder = 99
   let charge_timer = 99
   let charge_precharge = 99
+  let preamp_peak = -1
   meas tran top max v(blb0) from=$&s2 to=$&t_rise > /dev/null
   meas tran bottom find v(blb0) at=$&t_sae > /dev/null
   meas tran split_sae find split at=$&t_sae > /dev/null
@@ -252,9 +254,12 @@ if ok
   meas tran charge_decoder integ i(vdec) from=$&s2 to=$&t_end > /dev/null
   meas tran charge_timer integ i(vtim) from=$&s2 to=$&t_end > /dev/null
   meas tran charge_precharge integ i(vpre_supply) from=$&s2 to=$&t_end > /dev/null
+  let out_high = max(v(xslice.xsa.out_p), v(xslice.xsa.out_n))
+  meas tran preamp_peak max out_high from=$&s2 to=$&t_end > /dev/null
   let found = (top lt 10) & (bottom lt 10) & (split_sae lt 10) & (q_before lt 10) & (q_after lt 10)
   let found = found & (split_100 lt 10) & (split_200 lt 10) & (split_300 lt 10) & (split_500 lt 10) & (split_1000 lt 10)
   let found = found & (charge_decoder lt 10) & (charge_timer lt 10) & (charge_precharge lt 10)
+  let found = found & (preamp_peak gt half)
   if found
     let normal_split_mv = split_sae*1e3
     let swing_mv = (top - bottom)*1e3
@@ -274,10 +279,12 @@ if ok
     let decoder_energy_fj = -charge_decoder*vdd*1e15
     let timer_energy_fj = -charge_timer*vdd*1e15
     let precharge_energy_fj = -charge_precharge*vdd*1e15
+    let preamp_overshoot_v = max(preamp_peak - vdd, 0)
     print normal_split_mv swing_mv wl_rise_ns wl_fall_ns sae_ns
     print split_100ps_mv split_200ps_mv split_300ps_mv split_500ps_mv split_1000ps_mv
     print write_wl_ns write_ns write_rbl_min_v read_errors cell_read_ua
     print decoder_energy_fj timer_energy_fj precharge_energy_fj
+    print preamp_overshoot_v
   else
     echo "read_timing: a bitline or output measure failed"
   end
