@@ -199,7 +199,7 @@ proc amp_column {x0 ln wn lp wp side ybn ybp ypad} {
 
 proc draw_amp {} {
     # sizes
-    set slice_width 17.68
+    set slice_width 18.48
     set centre [expr {$slice_width / 2.0}]
     set rail_width 0.48
     set track_pitch 0.40
@@ -208,8 +208,8 @@ proc draw_amp {} {
     set pre_l 0.3
     set sa_w 3.75
     set sa_l 0.4
-    set sn_w 1.0
-    set sn_l 0.15
+    set sn_w 2.0
+    set sn_l 0.3
     set tail_w 1.5
     set tail_l 0.5
 
@@ -240,23 +240,23 @@ proc draw_amp {} {
     amp_rail p $rail1 $rail_width $slice_width
 
     set columns {
-        ena  1.00 0.15 0.42 0    0    L
-        da   2.10 0.15 0.42 0.15 0.84 L
-        na   3.20 0.15 0.42 0.15 0.42 L
-        la2  4.30 0.15 0.42 0.15 0.42 L
-        la1  5.40 0.15 0.42 0.15 0.42 L
-        qinv 6.50 0.15 1.0  0.15 2.0  L
-        lb1  7.60 0.15 0.42 0.15 0.42 R
-        lb2  8.70 0.15 0.42 0.15 0.42 R
-        nb   9.80 0.15 0.42 0.15 0.42 R
-        db   10.90 0.15 0.42 0.15 0.84 R
-        enb  12.00 0.15 0.42 0   0    R
-        kin  13.10 0.15 0.42 0.15 0.42 L
-        k1   14.20 0.15 0.42 0.5  0.42 L
-        k2   15.60 0.15 0.42 0.15 1.0  L
+        ena   -7.84 0.15 0.42 0 0 L
+        da    -6.74 0.15 0.42 0.15 0.84 L
+        na    -5.64 0.15 0.42 0.15 0.42 L
+        la2   -4.54 0.15 0.42 0.15 0.42 L
+        la1   -3.44 0.15 0.42 0.15 0.42 L
+        qinv  -2.34 0.15 1.0 0.15 2.0 L
+        lb1   -1.24 0.15 0.42 0.15 0.42 R
+        lb2   -0.14 0.15 0.42 0.15 0.42 R
+        nb     0.96 0.15 0.42 0.15 0.42 R
+        db     2.06 0.15 0.42 0.15 0.84 R
+        enb    3.16 0.15 0.42 0 0 R
+        kin    4.26 0.15 0.42 0.15 0.42 L
+        k1     5.36 0.15 0.42 0.5 0.42 L
+        k2     6.76 0.15 0.42 0.15 1.0 L
     }
     foreach {name x0 ln wn lp wp side} $columns {
-        set c($name) [amp_column $x0 $ln $wn $lp $wp $side $ybn $ybp $ypad]
+        set c($name) [amp_column [expr {$centre + $x0}] $ln $wn $lp $wp $side $ybn $ybp $ypad]
     }
 
     # supplies
@@ -331,12 +331,12 @@ proc draw_amp {} {
     # strongarm: reset and cross-coupled pmos over the logic's vdd rail
     set yp2 [expr {$rail2 + 0.55}]
     set ypp2 [expr {$yp2 + 1.0 + 0.33}]
-    set pa3 [amp_island p 1.2 $yp2 0.42 {0.15 0.15}]
-    set pa2 [amp_island p 2.8 $yp2 0.5 {0.15 0.15}]
-    set pa1 [amp_island p 4.4 $yp2 1.0 {0.15}]
-    set pb1 [amp_island p 12.55 $yp2 1.0 {0.15}]
-    set pb2 [amp_island p 13.71 $yp2 0.5 {0.15 0.15}]
-    set pb3 [amp_island p 15.31 $yp2 0.42 {0.15 0.15}]
+    set pa3 [amp_island p [expr {$centre - 7.64}] $yp2 0.42 {0.15 0.15}]
+    set pa2 [amp_island p [expr {$centre - 6.04}] $yp2 0.5 {0.15 0.15}]
+    set pa1 [amp_island p [expr {$centre - 4.44}] $yp2 1.0 {0.15}]
+    set pb1 [amp_island p [expr {$centre + 3.71}] $yp2 1.0 {0.15}]
+    set pb2 [amp_island p [expr {$centre + 4.87}] $yp2 0.5 {0.15 0.15}]
+    set pb3 [amp_island p [expr {$centre + 6.47}] $yp2 0.42 {0.15 0.15}]
     foreach {island w} [list $pa3 0.42 $pa2 0.5 $pb2 0.5 $pb3 0.42] {
         lassign $island contacts gates
         foreach xg $gates {
@@ -413,7 +413,7 @@ proc draw_amp {} {
     set y_sa_high [expr {$yb_sa + $sa_fw - 0.45}]
 
     # sense enable and enable switches below the tail of the pair
-    lassign [amp_island n 12.0 $yb_sa $switch_w {0.15 0.15}] csw gsw
+    lassign [amp_island n [expr {$centre + 3.16}] $yb_sa $switch_w {0.15 0.15}] csw gsw
     amp_gateline [lindex $gsw 0] 0.15 $ysad $yb_sa
     amp_gatepad [lindex $gsw 0] 0.15 $ysad
     set ysw_top [expr {$yb_sa + $switch_w + 0.275}]
@@ -462,9 +462,9 @@ proc draw_amp {} {
         amp_vwire m2 $x $chan(3) $ysn_mid 0.26
         amp_via1 $x $chan(3) h
     }
-    set x_s_a_down 2.245
-    set x_s_b_down 11.485
-    set x_sa_en_up 13.95
+    set x_s_a_down [expr {$centre - 6.595}]
+    set x_s_b_down [expr {$centre + 2.645}]
+    set x_sa_en_up [expr {$centre + 5.11}]
     set channel_routes [list \
         sa_en 1 uppad [list $x_pad(sa_en_a) $x_pad(sa_en_b)] via [list $x_sw_en $x_sa_en_up] \
         s_a 3 up [list [lindex $pa3 0 0] [lindex $pa2 0 0] [lindex $pa1 0 1]] uppad [list $x_pad(sp2)] pad [list [lindex $c2 1]] via [list $x_s_a_down [lindex $c1 1] [lindex $c3 0]] \
@@ -519,11 +519,11 @@ proc draw_amp {} {
     amp_vwire m2 $x_sa_en_up $track(4) $chan(1) 0.26
 
     # verticals of the preamplifier, mirrored about the centre line
-    set x_out_n 6.45
-    set x_in_p 7.1
+    set x_out_n [expr {$centre - 2.39}]
+    set x_in_p [expr {$centre - 1.74}]
     set x_in_n [expr {$slice_width - $x_in_p}]
     set x_out_p [expr {$slice_width - $x_out_n}]
-    set x_gate_az 16.8
+    set x_gate_az [expr {$centre + 7.96}]
 
     # pair gates to the preamplifier outputs
     amp_mcon [lindex $gsa 1] $ysap
@@ -561,6 +561,8 @@ proc draw_amp {} {
     amp_gatepad [lindex $gf 0] 0.15 $ysa3
     amp_mcon [lindex $gf 0] $ysa3 h
     amp_hwire m1 $ysa3 [expr {$slice_width - $x_sw_en}] $x_sw_en
+    set x_sa_en_side [expr {$centre + 8.41}]
+    amp_hwire m1 $ysa3 [expr {$slice_width - $x_sa_en_side}] $x_sa_en_side
     amp_via1 $x_sw_en $ysa3 h
     amp_vwire m2 $x_sw_en $ysw_top $ysa3 0.26
 
@@ -646,7 +648,7 @@ proc draw_amp {} {
     set res_h [expr {$res_column_l + 0.002}]
     set res_width [expr {0.35 + 0.83 * ($res_columns - 1)}]
     set yr0 [expr {$rail4 + 0.8}]
-    set x_rln 1.6
+    set x_rln [expr {$centre - 7.24}]
     set x_rlp [expr {$slice_width - $x_rln - $res_width}]
     box values [amp_num $x_rln]um [amp_num $yr0]um [amp_num $x_rln]um [amp_num $yr0]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rln w 0.35 l $res_column_l nx $res_columns snake 1 guard 0
@@ -679,25 +681,28 @@ proc draw_amp {} {
         amp_via1 $xv $rail6
     }
     amp_rail n $rail6 $rail_width $slice_width
-    for {set i 1} {$i <= 4} {incr i} {
+    for {set i 1} {$i <= 5} {incr i} {
         set lane($i) [expr {$rail6 + 0.25 + 0.4 * $i}]
     }
-    set ypad5 [expr {$lane(4) + 0.45}]
+    set ypad5 [expr {$lane(5) + 0.45}]
     set yp5 [expr {$ypad5 + 0.33}]
     set devices {
-        isoinvp 1.4   0.84 vdd     iso_b   R
-        holdp   4.67  0.42 vdd     plate_p R
-        azp     5.75  1.5  out_n   in_p    G
-        isop    6.83  2.0  plate_p dl      G
-        eq_a    7.91  1.5  plate_p plate_n G
-        eq_b    9.04  1.5  plate_p plate_n G
-        ison    10.12 2.0  dlb     plate_n G
-        azn     11.2  1.5  in_n    out_p   G
-        holdn   12.28 0.42 plate_n vdd     L
-        azi1p   14.0  0.84 vdd     az_b    R
-        azi2p   15.3  1.5  vdd     gate_az U
+        isoinvp -7.44  0.84 vdd     iso_b   R
+        holdp   -4.685 0.42 vdd     plate_p R
+        azp     -3.605 1.5  out_n   in_p    G
+        isop    -2.525 2.0  plate_p dl      G
+        eq_a    -1.445 1.5  plate_p plate_n G
+        eqout   -0.365 0.42 out_n   out_p   G
+        eq_b    0.715  1.5  plate_p plate_n G
+        ison    1.795  2.0  dlb     plate_n G
+        azn     2.875  1.5  in_n    out_p   G
+        holdn   3.955  0.42 plate_n vdd     L
+        azi1p   5.16   0.84 vdd     az_b    R
+        azi2p   6.46   1.5  vdd     gate_az U
     }
-    foreach {name x0 w left right padat} $devices {
+    foreach {name offset w left right padat} $devices {
+        set x0 [expr {$centre + $offset}]
+        set xband($name) $x0
         lassign [amp_island p $x0 $yp5 $w {0.15}] cs gs
         set xl($name) [lindex $cs 0]
         set xrt($name) [lindex $cs 1]
@@ -735,8 +740,8 @@ proc draw_amp {} {
     set height [expr {$rail7 + 0.24 + 0.5}]
 
     # inverters of the input band: nmos above the channel
-    foreach {name pname x0 wn} {isoinvn isoinvp 1.4 0.42 azi1n azi1p 14.0 0.42 azi2n azi2p 15.3 0.75} {
-        lassign [amp_island n $x0 $yn5 $wn {0.15}] cs gs
+    foreach {name pname wn} {isoinvn isoinvp 0.42 azi1n azi1p 0.42 azi2n azi2p 0.75} {
+        lassign [amp_island n $xband($pname) $yn5 $wn {0.15}] cs gs
         amp_gateline [lindex $gs 0] 0.15 $top5($pname) [expr {$yn5 + 0.1}]
         amp_vwire li [lindex $cs 0] [expr {$yn5 + 0.2}] $rail7 0.17
         amp_vwire li [lindex $cs 1] [expr {$yp5 + 0.2}] [expr {$yn5 + 0.2}] 0.17
@@ -749,6 +754,7 @@ proc draw_amp {} {
         iso 2 [list $xpad5(isoinvp) $xpad5(isop) $xpad5(ison)] \
         iso_b 3 [list $xpad5(holdp) $xpad5(holdn)] \
         gate_az 4 [list $xpad5(azp) $xpad5(eq_a) $xpad5(eq_b) $xpad5(azn)] \
+        sa_en 5 [list $xpad5(eqout)] \
     ]
     foreach {net i xs} $lanes {
         foreach x $xs {
@@ -761,7 +767,7 @@ proc draw_amp {} {
     }
 
     # inverter outputs down to their lanes through met2
-    set x_iso_b_down 2.6
+    set x_iso_b_down [expr {$centre - 6.24}]
     amp_stack12 $xrt(isoinvp) $yinv
     amp_hwire m2 $yinv $xrt(isoinvp) $x_iso_b_down 0.26
     amp_vwire m2 $x_iso_b_down $lane(3) $yinv 0.26
@@ -798,6 +804,11 @@ proc draw_amp {} {
     set y_mid [expr {$yp5 + 0.9}]
     set y_high [expr {$yp5 + 1.7}]
     amp_vwire m2 $x_out_n $ysap $y_low 0.26
+    foreach x [list $x_out_n $x_out_p] xc [list $xl(eqout) $xrt(eqout)] {
+        amp_via1 $x $y_low h
+        amp_hwire m1 $y_low $x $xc
+        amp_mcon $xc $y_low h
+    }
     amp_hwire m2 $y_low $xl(azp) $x_out_n 0.26
     amp_stack12 $xl(azp) $y_low
     amp_vwire m2 $x_out_p $y_outp $y_low 0.26
@@ -811,17 +822,25 @@ proc draw_amp {} {
     amp_stack12 $xl(azn) $y_mid
 
     # data lines from the top edge, 0.4 um met2
-    foreach {net x xs} [list dl 7.84 $xrt(isop) dlb 9.84 $xl(ison)] {
+    foreach {net x xs} [list dl [expr {$centre - 1.0}] $xrt(isop) dlb [expr {$centre + 1.0}] $xl(ison)] {
         amp_vwire m2 $x $y_high $height 0.4
         amp_hwire m2 $y_high $x $xs 0.32
         amp_stack12 $xs $y_high
     }
 
     # vdd shields between the plate risers and the inverters at the sides
-    foreach x [list 4.0 [expr {$slice_width - 4.0}]] {
+    foreach x [list [expr {$centre - 4.84}] [expr {$centre + 4.84}]] {
         amp_via1 $x $rail6
         amp_vwire m2 $x $rail6 [expr {$yn5 - 0.2}] 0.26
     }
+
+    # sa_en up both sides to the output tie in the band
+    foreach x [list [expr {$slice_width - $x_sa_en_side}] $x_sa_en_side] {
+        amp_via1 $x $ysa3 h
+        amp_vwire m2 $x $ysa3 $lane(5) 0.26
+        amp_via1 $x $lane(5) h
+    }
+    amp_hwire m1 $lane(5) [expr {$slice_width - $x_sa_en_side}] $x_sa_en_side
 
     # nwell of the input band
     amp_rect nwell 0.7 [expr {$rail6 - 0.35}] [expr {$slice_width - 0.7}] [expr {$yp5 + 2.0 + 0.18}]
@@ -831,11 +850,11 @@ proc draw_amp {} {
     amp_stack12 $x_q [expr {$ybn + 0.5}]
     amp_vwire m2 $x_q 0 [expr {$ybn + 0.5}] 0.26
 
-    set amp_geometry [list centre $centre cap_side $cap_side rail5 $rail5 y_in_p $y_in_p y_in_n $y_in_n height $height \
+    set amp_geometry [list width $slice_width centre $centre cap_side $cap_side rail5 $rail5 y_in_p $y_in_p y_in_n $y_in_n height $height \
         x_in_p $x_in_p x_in_n $x_in_n plate_x [list $xrt(holdp) $xl(holdn)] yu1 $yu1 yu2 $yu2 \
         lanes [array get lane] yvb $yvb sae $chan(2) x_q $x_q]
     amp_caps $amp_geometry
-    amp_labels $amp_geometry $rail1 $rail2 $rail3 $rail4 $rail5 $rail6 $rail7
+    return [amp_labels $amp_geometry $rail1 $rail2 $rail3 $rail4 $rail5 $rail6 $rail7]
 }
 
 proc amp_caps {geometry} {
@@ -880,12 +899,13 @@ proc amp_caps {geometry} {
 }
 
 proc amp_labels {geometry rail1 rail2 rail3 rail4 rail5 rail6 rail7} {
-    set width 17.68
+    set width [dict get $geometry width]
+    set centre [dict get $geometry centre]
     set height [dict get $geometry height]
 
     # supply straps tie the rails of each supply together
     set x_vss 0.38
-    set x_vdd 17.3
+    set x_vdd [expr {$width - 0.38}]
     amp_vwire m2 $x_vss $rail1 $rail7 0.26
     foreach y [list $rail1 $rail3 $rail4 $rail5 $rail7] {
         amp_via1 $x_vss $y
@@ -898,8 +918,8 @@ proc amp_labels {geometry rail1 rail2 rail3 rail4 rail5 rail6 rail7} {
     foreach {name layer x1 y1 x2 y2} [list \
         vss metal1 1.0 [expr {$rail7 - 0.2}] 1.4 [expr {$rail7 + 0.2}] \
         vdd metal1 1.0 [expr {$rail6 - 0.2}] 1.4 [expr {$rail6 + 0.2}] \
-        dl metal2 7.7 [expr {$height - 0.3}] 7.98 $height \
-        dlb metal2 9.7 [expr {$height - 0.3}] 9.98 $height \
+        dl metal2 [expr {$centre - 1.14}] [expr {$height - 0.3}] [expr {$centre - 0.86}] $height \
+        dlb metal2 [expr {$centre + 0.86}] [expr {$height - 0.3}] [expr {$centre + 1.14}] $height \
         q metal2 [expr {[dict get $geometry x_q] - 0.1}] 0 [expr {[dict get $geometry x_q] + 0.1}] 0.3 \
         iso metal1 0.05 [expr {[dict get $geometry lanes 2] - 0.1}] 0.3 [expr {[dict get $geometry lanes 2] + 0.1}] \
         az_n metal1 0.05 [expr {[dict get $geometry lanes 1] - 0.1}] 0.3 [expr {[dict get $geometry lanes 1] + 0.1}] \
@@ -908,5 +928,8 @@ proc amp_labels {geometry rail1 rail2 rail3 rail4 rail5 rail6 rail7} {
     ] {
         box values [amp_num $x1]um [amp_num $y1]um [amp_num $x2]um [amp_num $y2]um
         label $name c $layer
+        dict set ports $name [list $layer [amp_num $x1] [amp_num $y1] [amp_num $x2] [amp_num $y2]]
     }
+    dict set ports height [amp_num $height]
+    return $ports
 }
