@@ -65,35 +65,57 @@ proc amp_stack12 {x y} {
     amp_via1 $x $y
 }
 
-# one diffusion island of fingers in a row; the diffusions between gates are
-# contacted and carry an li strip. returns the contact centres and the gate
-# centres in x
-proc amp_island {type x0 yb w lengths} {
+# one transistor from the kit's generator with its diffusion's lower-left
+# corner at x0 yb. the generator places its bounding box, which for a pfet is
+# its own nwell, 0.18 um past the diffusion at the sides and 0.31 um at the ends
+proc amp_device {type x0 yb w l} {
     if {$type eq "n"} {
-        set diff ndiff
-        set cont ndc
+        set dx 0
+        set dy 0.13
     } else {
-        set diff pdiff
-        set cont pdc
+        set dx 0.18
+        set dy 0.31
     }
+    set x [amp_num [expr {$x0 - $dx}]]
+    set y [amp_num [expr {$yb - $dy}]]
+    box values ${x}um ${y}um ${x}um ${y}um
+    global amp_device_count
+    incr amp_device_count
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 ${type}fet_$amp_device_count \
+        w $w l $l nf 1 m 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
+}
+
+# one device per finger in a row, 0.27 um apart; where two fingers meet, an li
+# bridge joins their contacts. returns the contact centres (a bridge counts as
+# one) and the gate centres in x
+proc amp_island {type x0 yb w lengths} {
+    set gap 0.27
     set contacts {}
     set gates {}
     set x $x0
-    set count [llength $lengths]
-    for {set i 0} {$i <= $count} {incr i} {
-        lappend contacts [expr {$x + 0.145}]
-        amp_rect $cont [expr {$x + 0.06}] [expr {$yb + 0.06}] [expr {$x + 0.23}] [expr {$yb + $w - 0.06}]
-        amp_rect li [expr {$x + 0.06}] [expr {$yb - 0.02}] [expr {$x + 0.23}] [expr {$yb + $w + 0.02}]
-        set x [expr {$x + 0.29}]
-        if {$i < $count} {
-            set l [lindex $lengths $i]
-            lappend gates [expr {$x + $l / 2.0}]
-            amp_rect poly $x [expr {$yb - 0.13}] [expr {$x + $l}] [expr {$yb + $w + 0.13}]
-            set x [expr {$x + $l}]
+    foreach l $lengths {
+        amp_device $type $x $yb $w $l
+        set left [expr {$x + 0.145}]
+        if {[llength $contacts] > 0} {
+            set previous [lindex $contacts end]
+            amp_rect li [expr {$previous - 0.085}] [expr {$yb - 0.02}] [expr {$left + 0.085}] [expr {$yb + $w + 0.02}]
+            lset contacts end [expr {($previous + $left) / 2.0}]
+        } else {
+            lappend contacts $left
         }
+        lappend gates [expr {$x + 0.29 + $l / 2.0}]
+        lappend contacts [expr {$x + 0.435 + $l}]
+        set x [expr {$x + 0.58 + $l + $gap}]
     }
-    amp_rect $diff $x0 $yb $x [expr {$yb + $w}]
     return [list $contacts $gates]
+}
+
+proc amp_island_width {lengths} {
+    set width [expr {0.27 * ([llength $lengths] - 1)}]
+    foreach l $lengths {
+        set width [expr {$width + 0.58 + $l}]
+    }
+    return $width
 }
 
 # poly contact; its li is upright (v) or flat (h)
@@ -222,7 +244,9 @@ proc draw_amp {} {
     set foot_w 1.0
 
     set pre_fw [expr {$pre_w / 2.0}]
-    set sa_fw [expr {$sa_w / 2.0}]
+    # the generator draws widths on a 0.01 um grid, so each finger of the
+    # StrongARM pair is 1.88 um and the pair 0.3 % wider than the schematic's
+    set sa_fw [expr {round($sa_w * 50.0) / 100.0}]
 
     cellname create sense_amp
     load sense_amp
@@ -325,18 +349,18 @@ proc draw_amp {} {
     }
 
     # nwell of the logic pmos, continued into the latch band above
-    amp_rect nwell 0.7 [expr {$ybp - 0.18}] [expr {$slice_width - 0.7}] [expr {$rail2 + 0.55 + 1.0 + 0.18}]
+    amp_rect nwell 0.7 [expr {$ybp - 0.31}] [expr {$slice_width - 0.7}] [expr {$rail2 + 0.55 + 1.0 + 0.31}]
     amp_rail n $rail2 $rail_width $slice_width
 
     # strongarm: reset and cross-coupled pmos over the logic's vdd rail
     set yp2 [expr {$rail2 + 0.55}]
     set ypp2 [expr {$yp2 + 1.0 + 0.33}]
     set pa3 [amp_island p [expr {$centre - 7.64}] $yp2 0.42 {0.15 0.15}]
-    set pa2 [amp_island p [expr {$centre - 6.04}] $yp2 0.5 {0.15 0.15}]
-    set pa1 [amp_island p [expr {$centre - 4.44}] $yp2 1.0 {0.15}]
-    set pb1 [amp_island p [expr {$centre + 3.71}] $yp2 1.0 {0.15}]
-    set pb2 [amp_island p [expr {$centre + 4.87}] $yp2 0.5 {0.15 0.15}]
-    set pb3 [amp_island p [expr {$centre + 6.47}] $yp2 0.42 {0.15 0.15}]
+    set pa2 [amp_island p [expr {$centre - 5.56}] $yp2 0.5 {0.15 0.15}]
+    set pa1 [amp_island p [expr {$centre - 3.48}] $yp2 1.0 {0.15}]
+    set pb1 [amp_island p [expr {$centre + 2.75}] $yp2 1.0 {0.15}]
+    set pb2 [amp_island p [expr {$centre + 3.83}] $yp2 0.5 {0.15 0.15}]
+    set pb3 [amp_island p [expr {$centre + 5.91}] $yp2 0.42 {0.15 0.15}]
     foreach {island w} [list $pa3 0.42 $pa2 0.5 $pb2 0.5 $pb3 0.42] {
         lassign $island contacts gates
         foreach xg $gates {
@@ -368,8 +392,8 @@ proc draw_amp {} {
     set ysnp [expr {$chan(6) + 0.45}]
     set sn_fw [expr {$sn_w / 2.0}]
     set yn2 [expr {$ysnp + 0.275}]
-    set sn_one [expr {$sn_l + 0.58}]
-    set sn_two [expr {2 * $sn_l + 0.87}]
+    set sn_one [amp_island_width [list $sn_l]]
+    set sn_two [amp_island_width [list $sn_l $sn_l]]
     set x2 [expr {$centre - $sn_two / 2.0}]
     set x1 [expr {$x2 - 0.35 - $sn_one}]
     set x3 [expr {$x2 + $sn_two + 0.35}]
@@ -398,7 +422,7 @@ proc draw_amp {} {
 
     # strongarm input pair, interdigitated, with dummies at both ends
     set yb_sa [expr {$rail3 + 0.9}]
-    set sa_four [expr {4 * $sa_l + 5 * 0.29}]
+    set sa_four [amp_island_width [lrepeat 4 $sa_l]]
     set sa_x0 [expr {$centre - $sa_four / 2.0}]
     lassign [amp_island n $sa_x0 $yb_sa $sa_fw [lrepeat 4 $sa_l]] csa gsa
     set ysap [expr {$yb_sa + $sa_fw + 0.275}]
@@ -413,7 +437,7 @@ proc draw_amp {} {
     set y_sa_high [expr {$yb_sa + $sa_fw - 0.45}]
 
     # sense enable and enable switches below the tail of the pair
-    lassign [amp_island n [expr {$centre + 3.16}] $yb_sa $switch_w {0.15 0.15}] csw gsw
+    lassign [amp_island n [expr {$centre + 4.0}] $yb_sa $switch_w {0.15 0.15}] csw gsw
     amp_gateline [lindex $gsw 0] 0.15 $ysad $yb_sa
     amp_gatepad [lindex $gsw 0] 0.15 $ysad
     set ysw_top [expr {$yb_sa + $switch_w + 0.275}]
@@ -464,7 +488,7 @@ proc draw_amp {} {
     }
     set x_s_a_down [expr {$centre - 6.595}]
     set x_s_b_down [expr {$centre + 2.645}]
-    set x_sa_en_up [expr {$centre + 5.11}]
+    set x_sa_en_up $x_sw_en
     set channel_routes [list \
         sa_en 1 uppad [list $x_pad(sa_en_a) $x_pad(sa_en_b)] via [list $x_sw_en $x_sa_en_up] \
         s_a 3 up [list [lindex $pa3 0 0] [lindex $pa2 0 0] [lindex $pa1 0 1]] uppad [list $x_pad(sp2)] pad [list [lindex $c2 1]] via [list $x_s_a_down [lindex $c1 1] [lindex $c3 0]] \
@@ -536,7 +560,7 @@ proc draw_amp {} {
     set rail4 [expr {$ysap + 1.3}]
     amp_rail p $rail4 $rail_width $slice_width
     set yb_t [expr {$rail4 + 0.6}]
-    set tail_x0 [expr {$centre - (4 * $tail_l + 5 * 0.29) / 2.0}]
+    set tail_x0 [expr {$centre - [amp_island_width [lrepeat 4 $tail_l]] / 2.0}]
     lassign [amp_island n $tail_x0 $yb_t $tail_w [lrepeat 4 $tail_l]] ct gt
     set yvb [expr {$yb_t + $tail_w + 0.275}]
     foreach xg $gt {
@@ -581,7 +605,7 @@ proc draw_amp {} {
     set yL [expr {$yLp + 0.275}]
     set yU [expr {$yL + $pre_fw + 0.6}]
     set yUp [expr {$yU + $pre_fw + 0.275}]
-    set pre_two [expr {2 * $pre_l + 0.87}]
+    set pre_two [amp_island_width [list $pre_l $pre_l]]
     set pre_x0 [expr {$centre - $pre_two / 2.0}]
     lassign [amp_island n $pre_x0 $yL $pre_fw [list $pre_l $pre_l]] cl gl
     lassign [amp_island n $pre_x0 $yU $pre_fw [list $pre_l $pre_l]] cu gu
@@ -648,7 +672,7 @@ proc draw_amp {} {
     set res_h [expr {$res_column_l + 0.002}]
     set res_width [expr {0.35 + 0.83 * ($res_columns - 1)}]
     set yr0 [expr {$rail4 + 0.8}]
-    set x_rln [expr {$centre - 7.24}]
+    set x_rln [expr {$centre - 8.04}]
     set x_rlp [expr {$slice_width - $x_rln - $res_width}]
     box values [amp_num $x_rln]um [amp_num $yr0]um [amp_num $x_rln]um [amp_num $yr0]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rln w 0.35 l $res_column_l nx $res_columns snake 1 guard 0
@@ -843,7 +867,7 @@ proc draw_amp {} {
     amp_hwire m1 $lane(5) [expr {$slice_width - $x_sa_en_side}] $x_sa_en_side
 
     # nwell of the input band
-    amp_rect nwell 0.7 [expr {$rail6 - 0.35}] [expr {$slice_width - 0.7}] [expr {$yp5 + 2.0 + 0.18}]
+    amp_rect nwell 0.7 [expr {$rail6 - 0.35}] [expr {$slice_width - 0.7}] [expr {$yp5 + 2.0 + 0.31}]
 
     # q down to the bottom edge
     set x_q [dict get $c(qinv) nR]

@@ -24,3 +24,12 @@ remains is 27 aF from az_b onto plate_n alone and 18 aF more from gate_az onto
 plate_p than onto plate_n. The two edges run in opposite directions, so at
 auto-zero release their charges add, about 80 aC between the plates, which is
 under 1 mV on a data line of 100 fF or more.
+
+The output tie xeqout stands at the centre of the input band, between the two
+halves of the equalizer, and takes its gate from a fifth lane under the band.
+sa_en reaches that lane by met2 risers at both side edges from the enable
+line, which now runs across the width between them, so both halves see it
+alike. In the drawing with the generator's transistors the same extraction
+gave sa_en 125 and 92 aF onto in_p and in_n and 313 and 311 aF onto out_n and
+out_p. sa_en falls at the decision, and the next auto-zero clears what it
+leaves on the inputs.

@@ -1,10 +1,12 @@
 Sense amplifier layout: rules met in the first runs
 ===================================================
 
-layout/amp.tcl paints its transistors and vias directly. Magic's rules
-(``drc check`` in the build script) found these in the first runs. The kit's
-KLayout deck then found only rpm.2 (note 'Sense amplifier layout: load
-resistor segments').
+The first drawing of layout/amp.tcl painted its transistors as well as its
+vias, pads and taps. Magic's rules (``drc check`` in the build script) found
+these in the first runs. The kit's KLayout deck then found only rpm.2 (note
+'Sense amplifier layout: load resistor segments'). The transistors now come
+from the kit's generator (note 'Sense amplifier layout: transistors from the
+generator'), and the fixes below still hold for what the script paints.
 
 .. list-table::
    :header-rows: 1

@@ -11,9 +11,10 @@ with four more nfet gates on vss. The four were the dummy groups after
 parallel merging. The check drops shorted dummies, but not these, and netgen
 alone with the kit's setup file drops neither kind.
 
-Every dummy is now a finger on its own island, 0.3 um from the end of the
-active diffusion, with source, drain, gate and body on vss. The same run then
-counted the devices alike. The price is the dummies' diffusion: the outer
-active fingers now end 0.29 um past their gate, as the inner ones do on the
-far side of their shared contact, instead of continuing into a dummy. The gate
-pitch at the row ends is 0.3 um wider than inside the row.
+Every dummy is now a device of its own, 0.3 um from the end of the row, with
+source, drain, gate and body on vss. The same run then counted the devices
+alike. Since the transistors came from the kit's generator (note 'Sense
+amplifier layout: transistors from the generator'), every active finger is
+its own device too, so each diffusion ends 0.29 um past its gate on both sides
+and the inner and outer fingers of a row see the same length of diffusion.
+The gate pitch at the row ends is 0.03 um wider than inside the row.

@@ -22,6 +22,12 @@ beside the preamplifier quad, with both heads at the top.
 
 Two rules came with it. The two loads' rpm layers must be 0.84 um apart, and
 Magic grows rpm up to 0.46 um past the poly at the heads (rpm.2). The rpm must
-stay 0.525 um from n+ diffusion (rpm.3 with nsd.5a), which sets the loads'
-inner edges 0.8 um from the quad's dummy islands; in the first drawing it had
-also held the resistor band 0.9 um below the n tap of the vdd rail above it.
+stay 0.525 um from n+ diffusion (rpm.3 with nsd.5a). In the first drawing it
+had also held the resistor band 0.9 um below the n tap of the vdd rail above
+it.
+
+The loads stay the generator's serpentine now that the transistors also come
+from the generator. Those rows are wider, because their fingers no longer
+share diffusion, so the loads stand 0.8 um further out in the 18.48 um slice.
+Their inner edges are 0.975 um from the tail fingers, the nearest n+
+diffusion.
