@@ -14,12 +14,4 @@ xwd dl dlb wdata wde vdd vss write_driver
 * amplifier
 xsa dl dlb iso az_n sae vbias q vdd vss sense_amp
 
-* data-line wire, four column pitches and the run to the amplifier
-cdl dl vss 15f
-cdlb dlb vss 15f
-
-* bottom plates of the coupling caps, which the cap model leaves out; the amplifier's
-* inner plate nodes are reached by their hierarchical names
-cplate_p xsa.plate_p vss 3f
-cplate_n xsa.plate_n vss 3f
 .ends sense_slice

@@ -1,7 +1,7 @@
 Sense amplifier layout: rules met in the first runs
 ===================================================
 
-The first drawing of layout/amp.tcl painted its transistors as well as its
+The first drawing of layout/sense_slice.tcl painted its transistors as well as its
 vias, pads and taps. Magic's rules (``drc check`` in the build script) found
 these in the first runs. The kit's KLayout deck then found only rpm.2 (note
 'Sense amplifier layout: load resistor segments'). The transistors now come

@@ -1,7 +1,7 @@
 Sense amplifier layout: dummies that LVS kept
 =============================================
 
-The first drawing of sense_amp (layout/amp.tcl) put the dummies of the
+The first drawing of sense_amp (layout/sense_slice.tcl) put the dummies of the
 preamplifier quad, the StrongARM input pair and the cross-coupled pair on the
 ends of the active diffusion, sharing it. Each dummy had its gate on vss and
 its outer diffusion tied to the inner one, so source and drain were one net,
