@@ -32,8 +32,8 @@ xazn out_p gate_az in_n vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.4
 xsa1 sx_a out_p sa_t vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ long for matching; by the kit's figures its offset is the largest left after auto-zero
 xsa2 sx_b out_n sa_t vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ long for matching; by the kit's figures its offset is the largest left after auto-zero
 xsat sa_t sae sa_f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on sense enable
-xsn1 s_a s_b sx_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ largest offset term at w=1 l=0.15; this size cut the sigma from 1.69 to 1.31 mv at tt for about 50 ps of decision
-xsn2 s_b s_a sx_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ largest offset term at w=1 l=0.15; this size cut the sigma from 1.69 to 1.31 mv at tt for about 50 ps of decision
+xsn1 s_a s_b sx_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the first width for matching; at l=0.3 the slower decision cost offset at ss_cold
+xsn2 s_b s_a sx_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the first width for matching; at l=0.3 the slower decision cost offset at ss_cold
 xsp1 s_a s_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its offset term stays under 0.25 mv at every corner, so it keeps the small size
 xsp2 s_b s_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its offset term stays under 0.25 mv at every corner, so it keeps the small size
 xsr1 s_a sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small reset; it has a whole period to restore its node
