@@ -55,6 +55,8 @@ Figures from `signoff run signoff/fagus.toml` in the CI run of commit f062181 (`
 
 The sequencer rows and model_agreement have no bench yet and stand on the pending list.
 
+The amplifier has changed since that run, and the table is of the amplifier before. A PMOS now ties the preamplifier outputs together from the decision until the next auto-zero, and the StrongARM's cross-coupled nmos are twice as wide (design-failure note 'Sense amplifier: high preamplifier output kicked above the supply on a normal read', and 'StrongARM cross-coupled pair'). Two rows were added with the tie: preamp_overshoot_normal holds the preamplifier outputs on read_timing's normal read, and normal_split now runs 20 seeds at every corner. Their figures from runs of the new circuit are in those notes.
+
 Both circuit faults are caught in that run. The auto-zero switch gate on the wrong phase (tests/faults/autozero_phase.patch) gave 8.58 mV on sa_offset_tt against 4 mV. The pull-downs drawn with the pass gates' long channel and the pass gates at the minimum length (tests/faults/cell_sizes.patch) gave 57.5 mV on read_snm_tt against 60 mV, a narrow catch that any change to the cell must recheck. The lowest retention samples at the other corners are ss_cold 1.118 V, ff_hot 0.877 V, sf_cold 1.063 V and fs_hot 0.910 V. The spread and its long upper tail come from the floating bitline of the ramp method (note 'Bitcell retention on the slow ramp').
 
 macro_pattern in that run, per corner: 512 correct bits, 132 reads, and
@@ -170,7 +172,7 @@ Terms in mV, referred to the data-line split like the offset, and each group's s
 
 The root-sum-square lies 1 to 4 % above the sigma of 40 seeds at every corner, so the groups above account for the measured residue. The 40-seed sigmas at tt and fs_hot were run again for this comparison with `signoff sim signoff/fagus.toml sa_offset --corner C --samples 40` and repeat the table above, and those at the other three corners are taken from it. Devices common to both sides (the tail, the StrongARM tail and the enable switches), the output latch, the read cell, the write driver, the bias and the precharge equalizer of column 0 were not offset. The nominal offset of the study's own run is 0.07 mV at tt, 0.08 mV at fs_hot, 0.01 mV at ff_hot, 0.13 mV at sf_cold and 0.51 mV at ss_cold. It is a systematic offset and is in no sigma.
 
-The largest term at every corner is the StrongARM's cross-coupled nmos pair, with 41 to 45 % of the variance, and it and the two input pairs together hold about 95 %. At W 1 um and L 0.15 um each of these devices has a threshold sigma of 20.4 mV, six times that of the StrongARM input pair. Drawing them at W 2 um and L 0.3 um would cut that sigma to about 6.2 mV by the kit's figures, and if the term follows the sigma, the term at fs_hot would fall from 1.64 to about 0.50 mV and the root-sum-square from 2.46 to about 1.91 mV. The cost is four times their gate area and about four times their capacitance on the StrongARM's internal nodes, which slows its regeneration and adds to the decision time within the access path and to the latch's energy. That change was not simulated.
+The largest term at every corner is the StrongARM's cross-coupled nmos pair, with 41 to 45 % of the variance, and it and the two input pairs together hold about 95 %. At W 1 um and L 0.15 um each of these devices has a threshold sigma of 20.4 mV, six times that of the StrongARM input pair. Drawing them at W 2 um and L 0.3 um would cut that sigma to about 6.2 mV by the kit's figures, and if the term follows the sigma, the term at fs_hot would fall from 1.64 to about 0.50 mV and the root-sum-square from 2.46 to about 1.91 mV. The cost is four times their gate area and about four times their capacitance on the StrongARM's internal nodes, which slows its regeneration and adds to the decision time within the access path and to the latch's energy. Simulated, that size slowed the decision enough to raise the offset at ss_cold, so the pair was drawn at W 2 um and L 0.15 um instead (note 'StrongARM cross-coupled pair'). The study above is of the first size.
 
 CPU of each bench
 -----------------
