@@ -104,5 +104,5 @@ xkfp sa_en sa_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 * charge that the decision pulled from the preamplifier outputs. the loads refill the high output
 * in between, so on a large split that charge lifted it about 0.18 v above the supply. tied, it
 * lands on the mean of both outputs, well below the supply.
-xeqout out_p sa_en out_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; shares the kick within about 0.1 ns and adds little load to the preamplifier outputs
+xeqout out_p sa_en out_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; it only shares charge after the decision, and adds little load to the preamplifier outputs
 .ends sense_amp
