@@ -5,24 +5,7 @@
 * phase drivers
 xpd row_in0 row_in1 row_in2 row_in3 sel_in0 sel_in1 sel_in2 sel_in3 wl_en_in pre_n_in az_n_in iso_in wde_in sae_in wdata_in0 wdata_in1 wdata_in2 wdata_in3 row0 row1 row2 row3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 wl_en pre_n az_n iso wde sae wdata0 wdata1 wdata2 wdata3 vdd_phase vss phase_drivers
 
-* phase wires across the four slices
-cpre_n pre_n vss 30f
-caz_n az_n vss 20f
-ciso iso vss 20f
-csae sae vss 20f
-cwde wde vss 15f
-csel0 sel0 vss 15f
-cseln0 sel_n0 vss 15f
-csel1 sel1 vss 15f
-cseln1 sel_n1 vss 15f
-csel2 sel2 vss 15f
-cseln2 sel_n2 vss 15f
-csel3 sel3 vss 15f
-cseln3 sel_n3 vss 15f
-cwdata0 wdata0 vss 5f
-cwdata1 wdata1 vss 5f
-cwdata2 wdata2 vss 5f
-cwdata3 wdata3 vss 5f
+* the phase wires across the four slices are drawn in each slice and come with its extraction
 
 * read timer and decoder
 xtimer wl_en wde wl_en_n rbl dwl vdd_decoder vss read_timer
