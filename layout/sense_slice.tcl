@@ -811,11 +811,21 @@ proc draw_amp {slice_width} {
     set x_pad(sae_b) [lindex $pb2 0 1]
     set x_pad(sa_en_b) [lindex $pb3 0 1]
 
-    # channel between the pmos and the cross-coupled nmos
-    for {set i 1} {$i <= 6} {incr i} {
+    # channel between the pmos and the cross-coupled nmos, bottom up: the two
+    # enables, a vss shield that keeps sense enable off the latch nodes, the
+    # latch nodes and a second shield, so that both outer tracks see the same
+    for {set i 1} {$i <= 8} {incr i} {
         set chan($i) [expr {$ypp2 + 0.4 * $i}]
     }
-    set ysnp [expr {$chan(6) + 0.45}]
+    set order {s_a sx_a sx_b s_b}
+    if {[info exists ::env(AMP_ORDER)]} {
+        set order $::env(AMP_ORDER)
+    }
+    array set tk {sa_en 1 sae 2}
+    foreach net $order i {4 5 6 7} {
+        set tk($net) $i
+    }
+    set ysnp [expr {$chan(8) + 0.45}]
     set sn_fw [expr {$sn_w / 2.0}]
     set yn2 [expr {$ysnp + 0.275}]
     set sn_one [amp_island_width [list $sn_l]]
@@ -886,8 +896,11 @@ proc draw_amp {slice_width} {
     amp_hwire m1 $y_sa_high [lindex $csa 1] [lindex $csw 0]
     amp_stack12 [lindex $csa 2] $y_sa_low
     amp_stack12 [lindex $c2 1] $ysn_mid
-    amp_vwire m2 [lindex $csa 2] $chan(6) $y_sa_low 0.26
-    amp_via1 [lindex $csa 2] $chan(6) h
+    amp_vwire m2 [lindex $csa 2] $chan($tk(sx_b)) $y_sa_low 0.26
+    # sx_a lies beside more vss than sx_b, at the dummies and its runs over the
+    # rail, so sx_b gets a strip of its own on the rail
+    amp_hwire m2 $rail3 [expr {$centre - 1.75}] [expr {$centre + 1.75}] 0.48
+    amp_via1 [lindex $csa 2] $chan($tk(sx_b)) h
 
     # sx_a: up from the cross-coupled pair, over the rail, to the input pair
     foreach xa [list [lindex $csa 0] [lindex $csa 4]] xb [list [lindex $c1 0] [lindex $c3 1]] {
@@ -899,35 +912,41 @@ proc draw_amp {slice_width} {
     }
 
     # strongarm channel tracks
+    # the enable risers cross the tracks on the right, so a stub of each runs
+    # mirrored on the left
     set x_sw_sae [lindex $gsw 0]
     set x_sw_en [lindex $gsw 1]
     amp_stack12 $x_sw_sae $ysad
-    amp_vwire m2 $x_sw_sae $chan(2) $ysad 0.26
-    amp_via1 $x_sw_sae $chan(2) h
+    foreach x [list $x_sw_sae [expr {$slice_width - $x_sw_sae}]] {
+        amp_vwire m2 $x $chan(2) $ysad 0.26
+        amp_via1 $x $chan(2) h
+    }
     amp_stack12 $x_sw_en $ysw_top
-    amp_via1 $x_sw_en $chan(1) h
-    amp_vwire m2 $x_sw_en $chan(1) $ysw_top 0.26
+    foreach x [list $x_sw_en [expr {$slice_width - $x_sw_en}]] {
+        amp_via1 $x $chan(1) h
+        amp_vwire m2 $x $chan(1) $ysw_top 0.26
+    }
     foreach x [list [lindex $c1 1] [lindex $c3 0]] {
         amp_stack12 $x $ysn_mid
-        amp_vwire m2 $x $chan(3) $ysn_mid 0.26
-        amp_via1 $x $chan(3) h
+        amp_vwire m2 $x $chan($tk(s_a)) $ysn_mid 0.26
+        amp_via1 $x $chan($tk(s_a)) h
     }
     set x_s_a_down [expr {$centre - 6.595}]
     set x_s_b_down [expr {$centre + 2.645}]
     set x_sa_en_up $x_sw_en
     set channel_routes [list \
-        sa_en 1 uppad [list $x_pad(sa_en_a) $x_pad(sa_en_b)] via [list $x_sw_en $x_sa_en_up] \
-        s_a 3 up [list [lindex $pa3 0 0] [lindex $pa2 0 0] [lindex $pa1 0 1]] uppad [list $x_pad(sp2)] pad [list [lindex $c2 1]] via [list $x_s_a_down [lindex $c1 1] [lindex $c3 0]] \
-        s_b 4 up [list [lindex $pb3 0 2] [lindex $pb2 0 2] [lindex $pb1 0 0]] uppad [list $x_pad(sp1)] down [list [lindex $c2 0] [lindex $c2 2]] pad [list [lindex $c1 1] [lindex $c3 0]] via [list $x_s_b_down] \
-        sx_a 5 up [list [lindex $pa3 0 2] [lindex $pa2 0 2]] down [list [lindex $c1 0] [lindex $c3 1]] \
-        sx_b 6 up [list [lindex $pb3 0 0] [lindex $pb2 0 0]] via [list [lindex $csa 2]] \
-        sae 2 uppad [list $x_pad(sae_a) $x_pad(sae_b)] via [list $x_sw_sae] \
+        sa_en uppad [list $x_pad(sa_en_a) $x_pad(sa_en_b)] via [list $x_sw_en [expr {$slice_width - $x_sw_en}]] \
+        s_a up [list [lindex $pa3 0 0] [lindex $pa2 0 0] [lindex $pa1 0 1]] uppad [list $x_pad(sp2)] pad [list [lindex $c2 1]] via [list $x_s_a_down [lindex $c1 1] [lindex $c3 0]] \
+        s_b up [list [lindex $pb3 0 2] [lindex $pb2 0 2] [lindex $pb1 0 0]] uppad [list $x_pad(sp1)] down [list [lindex $c2 0] [lindex $c2 2]] pad [list [lindex $c1 1] [lindex $c3 0]] via [list $x_s_b_down] \
+        sx_a up [list [lindex $pa3 0 2] [lindex $pa2 0 2]] down [list [lindex $c1 0] [lindex $c3 1]] \
+        sx_b up [list [lindex $pb3 0 0] [lindex $pb2 0 0]] via [list [lindex $csa 2]] \
+        sae uppad [list $x_pad(sae_a) $x_pad(sae_b)] via [list $x_sw_sae [expr {$slice_width - $x_sw_sae}]] \
     ]
     set routes_left $channel_routes
     while {[llength $routes_left] > 0} {
         set net [lindex $routes_left 0]
-        set t [lindex $routes_left 1]
-        set routes_left [lrange $routes_left 2 end]
+        set t $tk($net)
+        set routes_left [lrange $routes_left 1 end]
         set xs {}
         while {[llength $routes_left] > 0 && [lindex $routes_left 0] in {up uppad down pad via}} {
             set kind [lindex $routes_left 0]
@@ -950,26 +969,32 @@ proc draw_amp {slice_width} {
                 }
             }
         }
+        # each track spans its mirror image too, so that both sides of a pair
+        # run the same length beside the same neighbours
+        set reach [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x - $centre)}}]]
         if {$net eq "sae"} {
             amp_hwire m1 $chan($t) 0 $slice_width 0.26
         } else {
-            amp_hwire m1 $chan($t) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+            amp_hwire m1 $chan($t) [expr {$centre - $reach}] [expr {$centre + $reach}]
         }
+    }
+    foreach i {3 8} {
+        amp_hwire m1 $chan($i) 0.25 [expr {$slice_width - 0.7}] 0.26
+        amp_via1 0.38 $chan($i) h
     }
 
     # s_a, s_b and sa_en between the latch and the logic
-    amp_via1 $x_s_a_down $chan(3) h
-    amp_via1 $x_s_b_down $chan(4) h
-    amp_via1 $x_sa_en_up $chan(1) h
-    amp_vwire m2 $x_s_a_down $ypad $chan(3) 0.26
+    amp_via1 $x_s_a_down $chan($tk(s_a)) h
+    amp_via1 $x_s_b_down $chan($tk(s_b)) h
+    amp_vwire m2 $x_s_a_down $ypad $chan($tk(s_a)) 0.26
     amp_stack12 [dict get $c(da) pad] $ypad
-    amp_vwire m2 $x_s_b_down $ypad $chan(4) 0.26
+    amp_vwire m2 $x_s_b_down $ypad $chan($tk(s_b)) 0.26
     amp_stack12 [dict get $c(db) pad] $ypad
     amp_via1 $x_sa_en_up $track(4) h
     amp_vwire m2 $x_sa_en_up $track(4) $chan(1) 0.26
 
     # verticals of the preamplifier, mirrored about the centre line
-    set x_out_n [expr {$centre - 2.39}]
+    set x_out_n [expr {$centre - 2.7}]
     set x_in_p [expr {$centre - 1.74}]
     set x_in_n [expr {$slice_width - $x_in_p}]
     set x_out_p [expr {$slice_width - $x_out_n}]
@@ -1264,10 +1289,12 @@ proc draw_amp {slice_width} {
     amp_vwire m2 $x_out_p $y_outp $y_low 0.26
     amp_hwire m2 $y_low $x_out_p $xrt(azn) 0.26
     amp_stack12 $xrt(azn) $y_low
-    amp_vwire m2 $x_in_p $y_in_p $y_mid 0.26
+    # the inputs join their two quad gates on met2 and leave for the switches
+    # through the capacitor's met4, well above the outputs
+    amp_vwire m2 $x_in_p $y_in_p $yUp 0.26
     amp_hwire m2 $y_mid $xrt(azp) $x_in_p 0.26
     amp_stack12 $xrt(azp) $y_mid
-    amp_vwire m2 $x_in_n $y_in_n $y_mid 0.26
+    amp_vwire m2 $x_in_n $y_in_n $yUp 0.26
     amp_hwire m2 $y_mid $x_in_n $xl(azn) 0.26
     amp_stack12 $xl(azn) $y_mid
 
@@ -1302,7 +1329,7 @@ proc draw_amp {slice_width} {
 
     set amp_geometry [list width $slice_width centre $centre cap_side $cap_side rail5 $rail5 y_in_p $y_in_p y_in_n $y_in_n height $height \
         x_in_p $x_in_p x_in_n $x_in_n plate_x [list $xrt(holdp) $xl(holdn)] yu1 $yu1 yu2 $yu2 \
-        lanes [array get lane] yvb $yvb sae $chan(2) x_q $x_q]
+        lanes [array get lane] yvb $yvb sae $chan(2) x_q $x_q y_mid $y_mid]
     amp_caps $amp_geometry
     return [amp_labels $amp_geometry $rail1 $rail2 $rail3 $rail4 $rail5 $rail6 $rail7]
 }
@@ -1344,7 +1371,10 @@ proc amp_caps {geometry} {
         amp_rect m2 [expr {$x_in - 0.16}] [expr {[dict get $geometry y_in_p] - 0.16}] [expr {$x_in + 0.16}] [expr {$ys + 0.2}]
         amp_via2 $x_in $ys
         amp_via3 $x_in $ys
-        amp_vwire m4 $x_in [expr {$ys - 0.25}] [expr {$yc - 1.6}] 0.5
+        set ym [dict get $geometry y_mid]
+        amp_vwire m4 $x_in [expr {$ys - 0.25}] [expr {$ym + 0.25}] 0.5
+        amp_via3 $x_in $ym
+        amp_via2 $x_in $ym
     }
 }
 
