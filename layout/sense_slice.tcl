@@ -817,14 +817,7 @@ proc draw_amp {slice_width} {
     for {set i 1} {$i <= 8} {incr i} {
         set chan($i) [expr {$ypp2 + 0.4 * $i}]
     }
-    set order {s_a sx_a sx_b s_b}
-    if {[info exists ::env(AMP_ORDER)]} {
-        set order $::env(AMP_ORDER)
-    }
-    array set tk {sa_en 1 sae 2}
-    foreach net $order i {4 5 6 7} {
-        set tk($net) $i
-    }
+    array set tk {sa_en 1 sae 2 s_a 4 sx_a 5 sx_b 6 s_b 7}
     set ysnp [expr {$chan(8) + 0.45}]
     set sn_fw [expr {$sn_w / 2.0}]
     set yn2 [expr {$ysnp + 0.275}]
@@ -899,7 +892,7 @@ proc draw_amp {slice_width} {
     amp_vwire m2 [lindex $csa 2] $chan($tk(sx_b)) $y_sa_low 0.26
     # sx_a lies beside more vss than sx_b, at the dummies and its runs over the
     # rail, so sx_b gets a strip of its own on the rail
-    amp_hwire m2 $rail3 [expr {$centre - 1.75}] [expr {$centre + 1.75}] 0.48
+    amp_hwire m2 $rail3 [expr {$centre - 1.75}] [expr {$centre + 1.75}] 1.3
     amp_via1 [lindex $csa 2] $chan($tk(sx_b)) h
 
     # sx_a: up from the cross-coupled pair, over the rail, to the input pair
