@@ -890,8 +890,8 @@ proc draw_amp {slice_width} {
     amp_stack12 [lindex $csa 2] $y_sa_low
     amp_stack12 [lindex $c2 1] $ysn_mid
     amp_vwire m2 [lindex $csa 2] $chan($tk(sx_b)) $y_sa_low 0.26
-    # sx_a lies beside more vss than sx_b, at the dummies and its runs over the
-    # rail, so sx_b gets a strip of its own on the rail
+    # sx_a has more li edge over the substrate than sx_b, at its separate
+    # outer contacts and risers, so sx_b gets a strip on the rail
     amp_hwire m2 $rail3 [expr {$centre - 1.75}] [expr {$centre + 1.75}] 1.3
     amp_via1 [lindex $csa 2] $chan($tk(sx_b)) h
 

@@ -49,11 +49,13 @@ The channel now holds eight tracks, bottom up sa_en, sae, a vss shield, s_a,
 sx_a, sx_b, s_b and a second vss shield, so that sae reaches the latch nodes
 only where their risers cross it, and each outer latch track lies beside a
 shield. Every latch track spans its own mirror image, so both tracks of a pair
-run the same length beside the same kind of neighbour. Each side's s node lies
-beside its own sx node, whose coupling helps that side fall. The sense enable
-and enable risers on the right have mirrored stubs on the left. sx_a lies
-beside more vss than sx_b, at the dummies and in its two runs over the rail
-between the pairs, so sx_b has a met2 strip on that rail. The preamplifier's
+run the same length beside the same kind of neighbour. Each s track lies
+beside the sx track of its own side, so the larger couplings join nodes of one
+side. The sense enable and enable risers on the right have mirrored stubs on
+the left. sx_a then had 1.45 fF to vss against 1.02 fF for sx_b, and Magic's
+node records gave it 35.6 um of li edge against 24.9 um, from its separate
+outer contacts and li risers. sx_b therefore has a met2 strip on the vss rail
+between the pairs, which brings it to 1.25 fF. The preamplifier's
 inputs now join their two quad gates on met2 and reach the auto-zero switches
 through the capacitor's met4, and the output risers moved 0.31 um further out.
 
