@@ -657,7 +657,7 @@ proc draw_amp {slice_width} {
     set sa_w 3.75
     set sa_l 0.4
     set sn_w 2.0
-    set sn_l 0.3
+    set sn_l 0.15
     set tail_w 1.5
     set tail_l 0.5
 
@@ -891,8 +891,10 @@ proc draw_amp {slice_width} {
     amp_stack12 [lindex $c2 1] $ysn_mid
     amp_vwire m2 [lindex $csa 2] $chan($tk(sx_b)) $y_sa_low 0.26
     # sx_a has more li edge over the substrate than sx_b, at its separate
-    # outer contacts and risers, so sx_b gets a strip on the rail
-    amp_hwire m2 $rail3 [expr {$centre - 1.75}] [expr {$centre + 1.75}] 1.3
+    # outer contacts and risers, so sx_b gets a strip on the rail. the strip
+    # ends 0.15 um short of the sx_a risers, wherever the gate length puts them
+    set strip [expr {$centre - [lindex $c1 0] - 0.28}]
+    amp_hwire m2 $rail3 [expr {$centre - $strip}] [expr {$centre + $strip}] 1.8
     amp_via1 [lindex $csa 2] $chan($tk(sx_b)) h
 
     # sx_a: up from the cross-coupled pair, over the rail, to the input pair

@@ -55,7 +55,10 @@ side. The sense enable and enable risers on the right have mirrored stubs on
 the left. sx_a then had 1.45 fF to vss against 1.02 fF for sx_b, and Magic's
 node records gave it 35.6 um of li edge against 24.9 um, from its separate
 outer contacts and li risers. sx_b therefore has a met2 strip on the vss rail
-between the pairs, which brings it to 1.25 fF. The preamplifier's
+between the pairs, which brought it to 1.25 fF. Since the cross-coupled pair
+is drawn at l=0.15 the strip is 1.8 um wide and ends 0.15 um short of the sx_a
+risers, and the extraction gives sx_a 1.49 fF and sx_b 1.23 fF to vss (note
+'Sense amplifier layout: cross-coupled pair at its settled length'). The preamplifier's
 inputs now join their two quad gates on met2 and reach the auto-zero switches
 through the capacitor's met4, and the output risers moved 0.31 um further out.
 
