@@ -689,31 +689,36 @@ proc draw_amp {slice_width} {
     set rail2 [expr {$ybp + 2.0 + 0.55}]
     amp_rail p $rail1 $rail_width $slice_width
 
+    # the decision buffers and the output latch are mirror images about the
+    # centre line, with the q driver on it; the keeper stands beyond the b side
+    set half_columns {
+        la1 -1.365 0.42 0.15 0.42
+        la2 -2.365 0.42 0.15 0.42
+        na  -3.365 0.42 0.15 0.42
+        da  -4.365 0.42 0.15 0.84
+        ena -5.365 0.42 0.15 0
+    }
     set columns {
-        ena   -7.84 0.15 0.42 0 0 L
-        da    -6.74 0.15 0.42 0.15 0.84 L
-        na    -5.64 0.15 0.42 0.15 0.42 L
-        la2   -4.54 0.15 0.42 0.15 0.42 L
-        la1   -3.44 0.15 0.42 0.15 0.42 L
-        qinv  -2.34 0.15 1.0 0.15 2.0 L
-        lb1   -1.24 0.15 0.42 0.15 0.42 R
-        lb2   -0.14 0.15 0.42 0.15 0.42 R
-        nb     0.96 0.15 0.42 0.15 0.42 R
-        db     2.06 0.15 0.42 0.15 0.84 R
-        enb    3.16 0.15 0.42 0 0 R
-        kin    4.26 0.15 0.42 0.15 0.42 L
-        k1     5.36 0.15 0.42 0.5 0.42 L
-        k2     6.76 0.15 0.42 0.15 1.0 L
+        qinv  -0.365 0.15 1.0 0.15 2.0 L
+        kin   5.635 0.15 0.42 0.15 0.42 L
+        k1    6.635 0.15 0.42 0.5 0.42 L
+        k2    7.985 0.15 0.42 0 0 L
+    }
+    foreach {name x0 wn lp wp} $half_columns {
+        set mirror [string map {a b} $name]
+        set sides [expr {$name eq "ena" ? {R L} : {L R}}]
+        lappend columns $name $x0 0.15 $wn $lp $wp [lindex $sides 0]
+        lappend columns $mirror [expr {-$x0 - 0.73}] 0.15 $wn $lp $wp [lindex $sides 1]
     }
     foreach {name x0 ln wn lp wp side} $columns {
         set c($name) [amp_column [expr {$centre + $x0}] $ln $wn $lp $wp $side $ybn $ybp $ypad]
     }
 
     # supplies
-    foreach {name end} {ena nL da nL na nL la2 nL qinv nL lb2 nR nb nR db nR enb nR kin nL k2 nL} {
+    foreach {name end} {ena nR da nL na nL la2 nL qinv nL lb2 nR nb nR db nR enb nL kin nL k2 nL} {
         amp_vwire li [dict get $c($name) $end] $rail1 [expr {$ybn + 0.2}] 0.17
     }
-    foreach {name end} {da pL na pL la2 pR la1 pL qinv pL lb1 pR lb2 pL nb pR db pR kin pL k1 pL k2 pR} {
+    foreach {name end} {da pL na pL la2 pR la1 pL qinv pL lb1 pR lb2 pL nb pR db pR kin pL k1 pL} {
         amp_vwire li [dict get $c($name) $end] [expr {$ybp + 0.2}] $rail2 0.17
     }
 
@@ -726,8 +731,18 @@ proc draw_amp {slice_width} {
     amp_vwire li $x_sa_en_n [expr {$ybn + 0.2}] $track(2) 0.17
     amp_hwire li $track(2) [expr {$x_sa_en_n - 0.085}] [expr {$x_sa_en_p + 0.085}] 0.17
     amp_vwire li $x_sa_en_p $track(2) [expr {$ybp + 0.2}] 0.17
-    amp_vwire li [dict get $c(ena) nR] [expr {$ybn + 0.2}] $track(4) 0.17
-    amp_vwire li [dict get $c(enb) nL] [expr {$ybn + 0.2}] $track(4) 0.17
+    amp_vwire li [dict get $c(ena) nL] [expr {$ybn + 0.2}] [expr {$ybp + 0.2}] 0.17
+    amp_vwire li [dict get $c(enb) nR] [expr {$ybn + 0.2}] [expr {$ybp + 0.2}] 0.17
+
+    # enable pull-up in the pmos row over the b pull-down, its gate pad above
+    set x_enu [expr {$centre + 4.635}]
+    lassign [amp_island p $x_enu $ybp 1.0 {0.15}] cs gs
+    set y_enu [expr {$ybp + 1.0 + 0.33}]
+    amp_gateline [lindex $gs 0] 0.15 [expr {$ybp + 1.0}] $y_enu
+    amp_gatepad [lindex $gs 0] 0.15 $y_enu [lindex $cs 1]
+    amp_mcon [lindex $cs 1] $y_enu h
+    amp_vwire li [lindex $cs 0] [expr {$ybp + 0.2}] $rail2 0.17
+    set x_enu_pad [lindex $cs 1]
 
     # series nodes of the nand latch and the keeper
     amp_hwire li [expr {$ybn + 0.21}] [expr {[dict get $c(la2) nR] - 0.085}] [expr {[dict get $c(la1) nL] + 0.085}] 0.17
@@ -736,7 +751,6 @@ proc draw_amp {slice_width} {
     amp_mcon [dict get $c(k1) nL] $ym
     amp_mcon [dict get $c(k2) nR] $ym
     amp_hwire m1 $ym [dict get $c(k1) nL] [dict get $c(k2) nR]
-    amp_hwire li [expr {$ybp + 0.21}] [expr {[dict get $c(k1) pR] - 0.085}] [expr {[dict get $c(k2) pL] + 0.085}] 0.17
 
     # q_int and q_b between the pmos of each nand
     set ym [expr {$ybp + 0.21}]
@@ -751,23 +765,29 @@ proc draw_amp {slice_width} {
         amp_hwire li $ypad [dict get $c($from) n$end] [dict get $c($to) pad] 0.17
     }
 
-    # tracks: net, track, list of {column end} where end is pad or a strip
+    # tracks: net, track, list of {column end} where end is pad or a strip.
+    # each net of the b side lies on the track that the a side's net has when
+    # turned half a turn about the centre, so that both see the same neighbours
     set routes {
         dec_a  1 {ena pad da nR}
-        q_b    1 {la2 pad qinv pad lb1 nL}
-        dec_b  1 {db nL enb pad}
-        dec_an 2 {na nR la1 pad}
-        dec_bn 2 {lb1 pad nb nL}
+        dec_an 1 {na nR la1 pad}
+        q_b    2 {la2 pad qinv pad lb1 nL}
         q_int  3 {la1 nR lb2 pad}
-        sa_en  4 {ena nR enb nL kin pad k1 pR}
+        dec_bn 4 {lb1 pad nb nL}
+        dec_b  4 {db nL enb pad}
+        sa_en  4 {ena nL}
+        sa_en  1 {enb nR kin pad k1 nR}
     }
+    # a pad's li rises as far as its mirror image's does
+    set stub_top {dec_a 4 dec_b 4 dec_an 4 dec_bn 4 q_b 3 q_int 3 sa_en 1}
     foreach {net t pins} $routes {
         set xs {}
         foreach {name end} $pins {
             set x [dict get $c($name) $end]
             lappend xs $x
             if {$end eq "pad"} {
-                amp_vwire li $x $ypad $track($t) 0.17
+                set top [expr {$name eq "qinv" ? $t : [dict get $stub_top $net]}]
+                amp_vwire li $x $ypad [expr {$track($top) + 0.085}] 0.17
             }
             amp_mcon $x $track($t) h
         }
@@ -926,8 +946,9 @@ proc draw_amp {slice_width} {
         amp_vwire m2 $x $chan($tk(s_a)) $ysn_mid 0.26
         amp_via1 $x $chan($tk(s_a)) h
     }
-    set x_s_a_down [expr {$centre - 6.595}]
-    set x_s_b_down [expr {$centre + 2.645}]
+    # the decisions' risers pass between the enable risers
+    set x_s_a_down [expr {$centre - 4.865}]
+    set x_s_b_down [expr {$centre + 4.865}]
     set x_sa_en_up $x_sw_en
     set channel_routes [list \
         sa_en uppad [list $x_pad(sa_en_a) $x_pad(sa_en_b)] via [list $x_sw_en [expr {$slice_width - $x_sw_en}]] \
@@ -981,12 +1002,17 @@ proc draw_amp {slice_width} {
     # s_a, s_b and sa_en between the latch and the logic
     amp_via1 $x_s_a_down $chan($tk(s_a)) h
     amp_via1 $x_s_b_down $chan($tk(s_b)) h
-    amp_vwire m2 $x_s_a_down $ypad $chan($tk(s_a)) 0.26
-    amp_stack12 [dict get $c(da) pad] $ypad
-    amp_vwire m2 $x_s_b_down $ypad $chan($tk(s_b)) 0.26
-    amp_stack12 [dict get $c(db) pad] $ypad
-    amp_via1 $x_sa_en_up $track(4) h
-    amp_vwire m2 $x_sa_en_up $track(4) $chan(1) 0.26
+    foreach x [list $x_s_a_down $x_s_b_down] net {s_a s_b} column {da db} {
+        amp_vwire m2 $x $ypad $chan($tk($net)) 0.26
+        amp_hwire m2 $ypad $x [dict get $c($column) pad] 0.26
+        amp_stack12 [dict get $c($column) pad] $ypad
+    }
+    amp_via1 $x_sa_en_up $track(1) h
+    amp_vwire m2 $x_sa_en_up $track(1) $chan(1) 0.26
+    set x_sa_en_left [expr {$slice_width - $x_sa_en_up}]
+    amp_hwire m1 $track(4) $x_sa_en_left [dict get $c(ena) nL]
+    amp_via1 $x_sa_en_left $track(4) h
+    amp_vwire m2 $x_sa_en_left $track(1) $chan(1) 0.26
 
     # verticals of the preamplifier, mirrored about the centre line
     set x_out_n [expr {$centre - 2.7}]
@@ -1258,6 +1284,8 @@ proc draw_amp {slice_width} {
     amp_vwire m2 [expr {$slice_width - $x_gate_az}] $ypad $lane(4) 0.26
     amp_hwire m2 $ypad [dict get $c(k2) pad] $x_gate_az 0.26
     amp_stack12 [dict get $c(k2) pad] $ypad
+    amp_hwire m1 $y_enu $x_enu_pad $x_gate_az
+    amp_via1 $x_gate_az $y_enu h
 
     # plates on the channel above the band
     foreach {net y xs} [list plate_p $yu1 [list $xrt(holdp) $xl(isop) $xl(eq_a) $xl(eq_b)] \

@@ -89,4 +89,5 @@ la_x, lb_x) gave -0.14 mV, while setting each pair of the StrongARM and the
 preamplifier to the mean of its two sides left 5.1 mV. This suggests that near
 balance the output latch, whose columns are not mirrored, decides the result
 rather than the StrongARM, and that the latch nets are the next to draw as
-mirror images.
+mirror images. They are now (note 'Sense slice: systematic offset from the logic
+row').
