@@ -949,7 +949,8 @@ proc draw_amp {slice_width} {
     # the decisions' risers pass between the enable risers
     set x_s_a_down [expr {$centre - 4.865}]
     set x_s_b_down [expr {$centre + 4.865}]
-    set x_sa_en_up $x_sw_en
+    # the enable comes up from the logic outside the decision risers
+    set x_sa_en_up [expr {$centre + 6.2}]
     set channel_routes [list \
         sa_en uppad [list $x_pad(sa_en_a) $x_pad(sa_en_b)] via [list $x_sw_en [expr {$slice_width - $x_sw_en}]] \
         s_a up [list [lindex $pa3 0 0] [lindex $pa2 0 0] [lindex $pa1 0 1]] uppad [list $x_pad(sp2)] pad [list [lindex $c2 1]] via [list $x_s_a_down [lindex $c1 1] [lindex $c3 0]] \
@@ -1007,9 +1008,13 @@ proc draw_amp {slice_width} {
         amp_hwire m2 $ypad $x [dict get $c($column) pad] 0.26
         amp_stack12 [dict get $c($column) pad] $ypad
     }
+    amp_hwire m1 $track(1) [dict get $c(enb) nR] $x_sa_en_up
     amp_via1 $x_sa_en_up $track(1) h
     amp_vwire m2 $x_sa_en_up $track(1) $chan(1) 0.26
     set x_sa_en_left [expr {$slice_width - $x_sa_en_up}]
+    foreach x [list $x_sa_en_left $x_sa_en_up] {
+        amp_via1 $x $chan(1) h
+    }
     amp_hwire m1 $track(4) $x_sa_en_left [dict get $c(ena) nL]
     amp_via1 $x_sa_en_left $track(4) h
     amp_vwire m2 $x_sa_en_left $track(1) $chan(1) 0.26

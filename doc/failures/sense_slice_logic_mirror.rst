@@ -24,8 +24,9 @@ q_b and q_int each lie beside one decision net over the same length. A gate
 pad's li rises as far as its mirror image's. sa_en no longer crosses the row.
 Each enable pull-down reaches it at its own end, on the fourth track on the
 left and the first on the right, and goes up to the StrongARM channel by met2
-risers of equal length. The decision risers come down 4.865 um either side
-of the centre line, between the enable risers. The keeper stands beyond the b
+risers of equal length, 6.2 um either side of the centre line. The decision
+risers come down 4.865 um either side of it, between the enable risers of
+the channel above, and 1.3 um inside those from the logic. The keeper stands beyond the b
 side, and the enable pull-up xenu, which no longer fits beside it, stands in
 the pmos row over the b pull-down with its gate pad above.
 
@@ -38,33 +39,42 @@ net or pair             before  after
 q_int, all              2.39    2.12
 q_b, all                2.71    2.92
 dec_a, all              1.81    1.75
-dec_b, all              1.80    1.75
+dec_b, all              1.80    1.74
 dec_an, all             1.53    1.58
 dec_bn, all             1.52    1.64
 sa_en to q_int          0.57    0.00
 sa_en to q_b            0.21    0.00
 sa_en to dec_a          0.25    0.16
-sa_en to dec_b          0.33    0.20
+sa_en to dec_b          0.33    0.19
 sa_en to dec_an         0.15    0.00
 sa_en to dec_bn         0.07    0.00
-sa_en to s_a            0.44    1.00
-sa_en to s_b            0.52    1.15
+sa_en to s_a            0.44    0.66
+sa_en to s_b            0.52    0.81
 ======================  ======  =====
 
 q_b keeps 0.25 fF more to vss and 0.30 fF more to q than q_int has, from the
 gate of the q driver, which only q_b drives. The decision risers now pass
-closer to the enable risers, and s_b lies 0.15 fF nearer sa_en than s_a does.
+nearer the enable risers, and s_b, whose riser runs 1.2 um further up the
+channel beside the enable's, has 0.15 fF more to sa_en than s_a. A trial
+that ran the s_a riser as far up gave s_a 0.76 fF to sa_en, but 0.27 fF more
+in all, and doubled the offset at tt (1.65 mV).
+With the enable risers from the logic at the enable switch's 5.365 um
+instead of 6.2 um, sa_en had 1.00 and 1.15 fF to s_a and s_b and the offset
+at tt was 0.76 mV.
 
-==========================================================================================  ==========================================
-run                                                                                         result
-==========================================================================================  ==========================================
-``signoff sim signoff/sense_slice.toml slice_offset --corner tt --samples 0 -j 1``          offset_mv=0.76, schematic_offset_mv=0.02
-``signoff sim signoff/fagus.toml slice_read --corner tt --samples 40 -j 3``                 read_errors=0 for 40 seeds
-``signoff sim signoff/fagus.toml slice_read --corner tt --samples 0 -j 1``                  read_errors=0, amp_energy_fj=621
-``signoff sim signoff/fagus.toml read_timing --corner tt --samples 0 -j 1``                 normal_split_mv=182.04, read_errors=0
-==========================================================================================  ==========================================
+===============================================================================================  ===========================================
+run                                                                                              result
+===============================================================================================  ===========================================
+``signoff sim signoff/sense_slice.toml slice_offset --corner tt --samples 0 -j 1``               offset_mv=0.61, schematic_offset_mv=0.02
+``signoff sim signoff/fagus.toml slice_read --corner tt --samples 40 -j 3``                      read_errors=0 for 40 seeds
+``signoff sim signoff/fagus.toml slice_read --corner ss_cold --samples 40 -j 3``                 read_errors=0 for 40 seeds
+``signoff sim signoff/fagus.toml slice_read --corner fs_hot --samples 40 -j 3``                  read_errors=0 for 40 seeds
+``signoff sim signoff/fagus.toml slice_read --corner tt --samples 0 -j 1``                       read_errors=0, amp_energy_fj=619
+``signoff sim signoff/fagus.toml read_timing --corner tt --samples 0 -j 1``                      normal_split_mv=182.09, read_errors=0
+===============================================================================================  ===========================================
 
 At fs_hot and ss_cold the extracted slice's offset search finds no flip,
-before this change as after it. At fs_hot the latch has not finished setting
-q when the bench samples it at 13.1 ns: with a 40 mV split q_b is still at
-0.77 V then and q at 0.09 V, while the schematic's search gives 0.14 mV.
+before this change as after it. In a probe deck of the fs_hot run the latch
+has not finished setting q when the bench samples it at 13.1 ns. With a
+40 mV split q_b is still at 0.77 V then and q at 0.09 V, while the
+schematic's search gives 0.14 mV.
