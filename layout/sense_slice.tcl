@@ -690,7 +690,7 @@ proc draw_amp {slice_width} {
     amp_rail p $rail1 $rail_width $slice_width
 
     # the decision buffers and the output latch are mirror images about the
-    # centre line, with the q driver on it; the keeper stands beyond the b side
+    # centre line, with the q driver on it
     set half_columns {
         la1 -1.365 0.42 0.15 0.42
         la2 -2.365 0.42 0.15 0.42
@@ -700,9 +700,6 @@ proc draw_amp {slice_width} {
     }
     set columns {
         qinv  -0.365 0.15 1.0 0.15 2.0 L
-        kin   5.635 0.15 0.42 0.15 0.42 L
-        k1    6.635 0.15 0.42 0.5 0.42 L
-        k2    7.985 0.15 0.42 0 0 L
     }
     foreach {name x0 wn lp wp} $half_columns {
         set mirror [string map {a b} $name]
@@ -715,42 +712,24 @@ proc draw_amp {slice_width} {
     }
 
     # supplies
-    foreach {name end} {ena nR da nL na nL la2 nL qinv nL lb2 nR nb nR db nR enb nL kin nL k2 nL} {
+    foreach {name end} {ena nR da nL na nL la2 nL qinv nL lb2 nR nb nR db nR enb nL} {
         amp_vwire li [dict get $c($name) $end] $rail1 [expr {$ybn + 0.2}] 0.17
     }
-    foreach {name end} {da pL na pL la2 pR la1 pL qinv pL lb1 pR lb2 pL nb pR db pR kin pL k1 pL} {
+    foreach {name end} {da pL na pL la2 pR la1 pL qinv pL lb1 pR lb2 pL nb pR db pR} {
         amp_vwire li [dict get $c($name) $end] [expr {$ybp + 0.2}] $rail2 0.17
     }
 
     # outputs through the gap
-    foreach {name end} {da R na R la1 R qinv R lb1 L nb L db L kin R} {
+    foreach {name end} {da R na R la1 R qinv R lb1 L nb L db L} {
         amp_vwire li [dict get $c($name) n$end] [expr {$ybn + 0.2}] [expr {$ybp + 0.2}] 0.17
     }
-    set x_sa_en_n [dict get $c(k1) nR]
-    set x_sa_en_p [dict get $c(k1) pR]
-    amp_vwire li $x_sa_en_n [expr {$ybn + 0.2}] $track(2) 0.17
-    amp_hwire li $track(2) [expr {$x_sa_en_n - 0.085}] [expr {$x_sa_en_p + 0.085}] 0.17
-    amp_vwire li $x_sa_en_p $track(2) [expr {$ybp + 0.2}] 0.17
-    amp_vwire li [dict get $c(ena) nL] [expr {$ybn + 0.2}] [expr {$ybp + 0.2}] 0.17
-    amp_vwire li [dict get $c(enb) nR] [expr {$ybn + 0.2}] [expr {$ybp + 0.2}] 0.17
+    foreach x [list [dict get $c(ena) nL] [dict get $c(enb) nR]] {
+        amp_vwire li $x [expr {$ybn + 0.2}] [expr {$track(4) + 0.085}] 0.17
+    }
 
-    # enable pull-up in the pmos row over the b pull-down, its gate pad above
-    set x_enu [expr {$centre + 4.635}]
-    lassign [amp_island p $x_enu $ybp 1.0 {0.15}] cs gs
-    set y_enu [expr {$ybp + 1.0 + 0.33}]
-    amp_gateline [lindex $gs 0] 0.15 [expr {$ybp + 1.0}] $y_enu
-    amp_gatepad [lindex $gs 0] 0.15 $y_enu [lindex $cs 1]
-    amp_mcon [lindex $cs 1] $y_enu h
-    amp_vwire li [lindex $cs 0] [expr {$ybp + 0.2}] $rail2 0.17
-    set x_enu_pad [lindex $cs 1]
-
-    # series nodes of the nand latch and the keeper
+    # series nodes of the nand latch
     amp_hwire li [expr {$ybn + 0.21}] [expr {[dict get $c(la2) nR] - 0.085}] [expr {[dict get $c(la1) nL] + 0.085}] 0.17
     amp_hwire li [expr {$ybn + 0.21}] [expr {[dict get $c(lb1) nR] - 0.085}] [expr {[dict get $c(lb2) nL] + 0.085}] 0.17
-    set ym [expr {$ybn + 0.21}]
-    amp_mcon [dict get $c(k1) nL] $ym
-    amp_mcon [dict get $c(k2) nR] $ym
-    amp_hwire m1 $ym [dict get $c(k1) nL] [dict get $c(k2) nR]
 
     # q_int and q_b between the pmos of each nand
     set ym [expr {$ybp + 0.21}]
@@ -761,7 +740,7 @@ proc draw_amp {slice_width} {
     amp_hwire m1 $ym [dict get $c(lb1) pL] [dict get $c(lb2) pR]
 
     # adjacent inputs in li at the pad row
-    foreach {from end to} {da R na db L nb kin R k1} {
+    foreach {from end to} {da R na db L nb} {
         amp_hwire li $ypad [dict get $c($from) n$end] [dict get $c($to) pad] 0.17
     }
 
@@ -776,7 +755,7 @@ proc draw_amp {slice_width} {
         dec_bn 4 {lb1 pad nb nL}
         dec_b  4 {db nL enb pad}
         sa_en  4 {ena nL}
-        sa_en  1 {enb nR kin pad k1 nR}
+        sa_en  1 {enb nR}
     }
     # a pad's li rises as far as its mirror image's does
     set stub_top {dec_a 4 dec_b 4 dec_an 4 dec_bn 4 q_b 3 q_int 3 sa_en 1}
@@ -937,10 +916,6 @@ proc draw_amp {slice_width} {
         amp_via1 $x $chan(2) h
     }
     amp_stack12 $x_sw_en $ysw_top
-    foreach x [list $x_sw_en [expr {$slice_width - $x_sw_en}]] {
-        amp_via1 $x $chan(1) h
-        amp_vwire m2 $x $chan(1) $ysw_top 0.26
-    }
     foreach x [list [lindex $c1 1] [lindex $c3 0]] {
         amp_stack12 $x $ysn_mid
         amp_vwire m2 $x $chan($tk(s_a)) $ysn_mid 0.26
@@ -1024,7 +999,6 @@ proc draw_amp {slice_width} {
     set x_in_p [expr {$centre - 1.74}]
     set x_in_n [expr {$slice_width - $x_in_p}]
     set x_out_p [expr {$slice_width - $x_out_n}]
-    set x_gate_az [expr {$centre + 7.96}]
 
     # pair gates to the preamplifier outputs
     amp_mcon [lindex $gsa 1] $ysap
@@ -1062,8 +1036,6 @@ proc draw_amp {slice_width} {
     amp_gatepad [lindex $gf 0] 0.15 $ysa3
     amp_mcon [lindex $gf 0] $ysa3 h
     amp_hwire m1 $ysa3 [expr {$slice_width - $x_sw_en}] $x_sw_en
-    set x_sa_en_side [expr {$centre + 8.41}]
-    amp_hwire m1 $ysa3 [expr {$slice_width - $x_sa_en_side}] $x_sa_en_side
     amp_via1 $x_sw_en $ysa3 h
     amp_vwire m2 $x_sw_en $ysw_top $ysa3 0.26
 
@@ -1172,7 +1144,13 @@ proc draw_amp {slice_width} {
     }
 
     # auto-zero switches, isolation, holders and equalizer
-    set rail6 [expr {$rail5 + 1.2}]
+    set ybn_k [expr {$rail5 + 0.5}]
+    set ypad_k [expr {$ybn_k + 0.42 + 0.36}]
+    foreach i {1 2} {
+        set ktrack($i) [expr {$ypad_k + 0.08 + $i * $track_pitch}]
+    }
+    set ybp_k [expr {$ktrack(2) + 0.29}]
+    set rail6 [expr {$ybp_k + 1.0 + 0.55}]
     set x_vdd_up [expr {$x_head_vdd + 0.45}]
     foreach x [list $x_head_vdd [expr {$slice_width - $x_head_vdd}]] xv [list $x_vdd_up [expr {$slice_width - $x_vdd_up}]] {
         amp_mcon $x $y_head_vdd h
@@ -1277,20 +1255,59 @@ proc draw_amp {slice_width} {
     amp_via1 [expr {$slice_width - $x_iso_b_down}] $lane(3) h
     amp_vwire m2 [expr {$slice_width - $x_iso_b_down}] $lane(3) $yinv 0.26
     amp_hwire li $ypad5u(azi2p) $xrt(azi1p) $xpad5(azi2p) 0.17
-    amp_stack12 $xrt(azi2p) $yinv
-    amp_hwire m2 $yinv $xrt(azi2p) $x_gate_az 0.26
+    # gate_az straight down to its lane, which spans both halves alike
+    set x_gate_az $xrt(azi2p)
+    amp_stack12 $x_gate_az $yinv
+    amp_vwire m2 $x_gate_az $lane(4) $yinv 0.26
     amp_via1 $x_gate_az $lane(4) h
     amp_hwire m1 $lane(4) [expr {$slice_width - $x_gate_az}] $x_gate_az
-    amp_vwire m2 $x_gate_az $ypad $yinv 0.26
 
-    # gate_az switches as auto-zero opens: a mirrored riser on the left edge
-    # gives both halves the same coupling from it
+    # enable keeper and pull-up under the band, beside the sa_en spine and
+    # under the gate_az lane
+    set columns {
+        kin -1.85 0.15 0.42 0.15 0.42 L
+        k1  -0.75 0.15 0.42 0.5 0.42 L
+        k2   0.65 0.15 0.42 0.15 1.0 L
+    }
+    foreach {name x0 ln wn lp wp side} $columns {
+        set c($name) [amp_column [expr {$centre + $x0}] $ln $wn $lp $wp $side $ybn_k $ybp_k $ypad_k]
+    }
+    foreach {name end} {kin nL k2 nL} {
+        amp_vwire li [dict get $c($name) $end] $rail5 [expr {$ybn_k + 0.2}] 0.17
+    }
+    foreach {name end} {kin pL k1 pL k2 pR} {
+        amp_vwire li [dict get $c($name) $end] [expr {$ybp_k + 0.2}] $rail6 0.17
+    }
+    amp_vwire li [dict get $c(kin) nR] [expr {$ybn_k + 0.2}] [expr {$ybp_k + 0.2}] 0.17
+    amp_hwire li $ypad_k [dict get $c(kin) nR] [dict get $c(k1) pad] 0.17
+    set x_sa_en_n [dict get $c(k1) nR]
+    set x_sa_en_p [dict get $c(k1) pR]
+    amp_vwire li $x_sa_en_n [expr {$ybn_k + 0.2}] $ktrack(2) 0.17
+    amp_hwire li $ktrack(2) [expr {$x_sa_en_n - 0.085}] [expr {$x_sa_en_p + 0.085}] 0.17
+    amp_vwire li $x_sa_en_p $ktrack(2) [expr {$ybp_k + 0.2}] 0.17
+    amp_hwire li [expr {$ybp_k + 0.21}] [expr {[dict get $c(k1) pR] - 0.085}] [expr {[dict get $c(k2) pL] + 0.085}] 0.17
+    set ym [expr {$ybn_k + 0.21}]
+    amp_mcon [dict get $c(k1) nL] $ym
+    amp_mcon [dict get $c(k2) nR] $ym
+    amp_hwire m1 $ym [dict get $c(k1) nL] [dict get $c(k2) nR]
+    set x [dict get $c(kin) pad]
+    amp_vwire li $x $ypad_k [expr {$ktrack(1) + 0.085}] 0.17
+    amp_mcon $x $ktrack(1) h
+    amp_mcon $x_sa_en_n $ktrack(1) h
+    amp_hwire m1 $ktrack(1) $x [expr {$slice_width - $x}]
+    amp_via1 $centre $ktrack(1) h
+    amp_via2 $centre $ktrack(1)
+    amp_via3 $centre $ktrack(1)
+    # the keeper's gate_az riser and the sa_en line have mirrored stubs, so
+    # that both inputs and both outputs see them alike
+    set x [dict get $c(k2) pad]
+    amp_stack12 $x $ypad_k
+    foreach xr [list $x [expr {$slice_width - $x}]] {
+        amp_vwire m2 $xr $ypad_k $lane(4) 0.26
+        amp_via1 $xr $lane(4) h
+    }
+    amp_vwire m2 [expr {$slice_width - $x_gate_az}] $lane(4) [expr {$yinv - 0.45}] 0.26
     amp_via1 [expr {$slice_width - $x_gate_az}] $lane(4) h
-    amp_vwire m2 [expr {$slice_width - $x_gate_az}] $ypad $lane(4) 0.26
-    amp_hwire m2 $ypad [dict get $c(k2) pad] $x_gate_az 0.26
-    amp_stack12 [dict get $c(k2) pad] $ypad
-    amp_hwire m1 $y_enu $x_enu_pad $x_gate_az
-    amp_via1 $x_gate_az $y_enu h
 
     # plates on the channel above the band
     foreach {net y xs} [list plate_p $yu1 [list $xrt(holdp) $xl(isop) $xl(eq_a) $xl(eq_b)] \
@@ -1339,16 +1356,17 @@ proc draw_amp {slice_width} {
         amp_vwire m2 $x $rail6 [expr {$yn5 - 0.2}] 0.26
     }
 
-    # sa_en up both sides to the output tie in the band
-    foreach x [list [expr {$slice_width - $x_sa_en_side}] $x_sa_en_side] {
-        amp_via1 $x $ysa3 h
-        amp_vwire m2 $x $ysa3 $lane(5) 0.26
-        amp_via1 $x $lane(5) h
+    # sa_en up the centre line to the output tie in the band, on met4
+    # between the coupling capacitors, whose bottom plates keep met3 away
+    foreach y [list $chan(1) $ysa3 $lane(5)] {
+        amp_via1 $centre $y h
+        amp_via2 $centre $y
+        amp_via3 $centre $y
     }
-    amp_hwire m1 $lane(5) [expr {$slice_width - $x_sa_en_side}] $x_sa_en_side
+    amp_vwire m4 $centre $chan(1) $lane(5) 0.3
 
     # nwell of the input band
-    amp_rect nwell 0.7 [expr {$rail6 - 0.35}] [expr {$slice_width - 0.7}] [expr {$yp5 + 2.0 + 0.31}]
+    amp_rect nwell 0.7 [expr {$ybp_k - 0.31}] [expr {$slice_width - 0.7}] [expr {$yp5 + 2.0 + 0.31}]
 
     # q down to the bottom edge
     set x_q [dict get $c(qinv) nR]
