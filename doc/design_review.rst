@@ -138,3 +138,48 @@ The third review read the first transistor cut's figures at five corners against
      - serious
      - sa_offset and slice_offset apply the split with the shape that read_timing records at each corner. A deck is given no corner name, so sa_offset is a command bench that writes its deck with the corner's read word line from a table of nominal read_timing runs (make read-window). A read cell under that word line, with its own mismatch, gives the current that the search scales into the split.
      - sa_offset at five corners with 40 seeds, whose shape_100ps_pct to shape_1000ps_pct stand beside read_timing's split_100ps_mv to split_1000ps_mv in the README. In the CI run of commit f062181 the offset was 1.72 to 2.42 mV against 1.87 to 2.56 mV with the ramp. slice_offset comes with the drawn slice
+
+Fourth review
+-------------
+
+The fourth review read the macro that met every binding row on the schematic slice, with the plan for the drawn slice, the model, the sequencer flow and the datasheet. U6 came from the waveforms of nominal read_timing runs at the five corners and a 20-seed run of the same deck with one measure added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With the configurations run one after the other, the extracted slice slowing every bench that holds it, and the new benches, CI passes 30 minutes on 8 cores.
+     - serious
+     - macro_pattern was timed at tt on the extracted slice before the other benches moved onto it. Each bench that holds the slice keeps about 10 % of growth, slice_offset is budgeted from sa_offset's time, and sense_slice.toml runs beside fagus.toml, so that its single-thread DRC, LVS and extraction overlap the macro's benches.
+     - CI_U1
+   * - U2
+     - sel[0] and bias_en reset high and map to dfstp, whose clock-to-Q at ss_n40C_1v60 is about twice dfrtp's, so the column-0 select can reach the bitlines after the word line.
+     - serious
+     - Every phase register resets low, storing the inverted value where the reset level is high. seq_power prints the rise and fall delay of every phase output, and d_cosim takes per-output delays from it where they spread.
+     - seq_power and phase_timing, with the sequencer flow (still to come, on the pending list)
+   * - U3
+     - slice_offset is a sigma row, so a systematic offset from the layout passes every row up to about 18 mV.
+     - serious
+     - A project row slice_offset_band holds the mean plus and minus three sigma of the extracted slice's offset between -12 and 12 mV, and the nominal offsets of the extracted and the schematic slice are printed side by side (slice_offset_nominal, slice_offset_schematic).
+     - CI_U3
+   * - U4
+     - Most of the access time is the period and the sequencer delay that model and transistors share, so neither model figure can fail, and the auto-zero fault moves neither.
+     - serious
+     - model_check compares the part after sense enable as its own row, takes the sequencer and sae-driver delays as separate inputs, and reports the split for a 1e-6 failure rate on the die. The model's own test fails with its latch term zeroed or doubled.
+     - model_check and the model's test (still to come, on the pending list)
+   * - U5
+     - The kit draws mismatch in netlist expansion order, so the same seed is another die in two decks.
+     - serious
+     - Every deck of model_check holds one read-path netlist with the slice first, and each prints a fingerprint of its die.
+     - model_check (still to come, on the pending list)
+   * - U6
+     - On a normal read the high preamplifier output rose 0.11 to 0.20 V above the supply after the decision, while preamp_overshoot was taken on the 25 mV reads alone.
+     - serious
+     - A PMOS on sa_en ties the preamplifier outputs together from the decision until the next auto-zero (design-failure note 'Sense amplifier: high preamplifier output kicked above the supply on a normal read'). The project row preamp_overshoot_normal takes the same figure on read_timing's normal read at every corner over 20 seeds.
+     - CI_U6
