@@ -20,9 +20,9 @@ output risers over about 10 um, up to the auto-zero switches.
 Wiring capacitance from the extraction, summed per net and per pair, in fF
 (before: commit 290436f; after: commit d7464c1):
 
-============================  ======  =====
+============================  ================================================
 pair                          before  after
-============================  ======  =====
+============================  ================================================
 sae to s_a                    1.48    0.37
 sae to s_b                    0.54    0.38
 sae to sx_a                   0.16    0.30
@@ -43,7 +43,7 @@ in_p, all                     6.80    6.45
 in_n, all                     6.76    6.41
 out_p, all                    7.33    7.11
 out_n, all                    7.03    6.82
-============================  ======  =====
+============================  ================================================
 
 The channel now holds eight tracks, bottom up sa_en, sae, a vss shield, s_a,
 sx_a, sx_b, s_b and a second vss shield, so that sae reaches the latch nodes
@@ -64,16 +64,16 @@ through the capacitor's met4, and the output risers moved 0.31 um further out.
 
 Results of the extracted slice after the change:
 
-==========================================================================================  ======================================
+==========================================================================================  ================================================
 run                                                                                         result
-==========================================================================================  ======================================
+==========================================================================================  ================================================
 ``signoff sim signoff/fagus.toml slice_read --corner tt --samples 0 -j 1``                  read_errors=0, preamp_overshoot_v=0
-``signoff sim signoff/fagus.toml slice_read --corner tt --samples 40 -j 3``                 RESULT_TT40
-``signoff sim signoff/fagus.toml slice_read --corner ss_cold --samples 40 -j 3``            RESULT_SS40
-``signoff sim signoff/fagus.toml slice_read --corner fs_hot --samples 40 -j 3``             RESULT_FS40
+``signoff sim signoff/fagus.toml slice_read --corner tt --samples 40 -j 3``                 read_errors=0, preamp_overshoot_v=0
+``signoff sim signoff/fagus.toml slice_read --corner ss_cold --samples 40 -j 3``            read_errors=0, preamp_overshoot_v at most 0.048
+``signoff sim signoff/fagus.toml slice_read --corner fs_hot --samples 40 -j 3``             read_errors=0, preamp_overshoot_v at most 0.003
 ``signoff sim signoff/sense_slice.toml slice_offset --corner tt --samples 0``               offset_mv=4.05, schematic_offset_mv=0.02
 ``signoff sim signoff/fagus.toml read_timing --corner tt --samples 0 -j 1``                 normal_split_mv=181.85
-==========================================================================================  ======================================
+==========================================================================================  ================================================
 
 The extra wiring raised amp_energy_fj at tt from 557 to 625 fJ, against 388
 fJ for the schematic. Before the change slice_offset gave offset_mv=18.9 and read_timing gave
