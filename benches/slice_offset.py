@@ -5,6 +5,10 @@ column model are replaced by benches/slice_offset_dut.spice, which holds the sli
 hands over (extracted where the slice is drawn), and the search before compensation is left out.
 The nominal run also searches the schematic slice with its estimated wire loads, so that both
 nominal offsets are printed side by side.
+
+The drawn slice's latch takes longer than the schematic's to resolve a split near its trip point
+(about 1 ns after sense enable at fs_hot), so both searches read q 1.9 ns after sense enable, where
+sa_offset reads it after 0.9 ns. The access time row judges how fast a read resolves.
 """
 
 import os
@@ -23,6 +27,7 @@ DUT_START = "* amplifier under test"
 DUT_END = "* read current of column 0"
 RAW_START = "* search with auto-zero held open"
 RAW_END = "if $fails = 0"
+READ = [("tran 50p 13.2n", "tran 50p 14.2n"), ("find v(q) at=13.1n", "find v(q) at=14.1n")]
 
 # the schematic slice's estimated wire loads, which its layout replaces
 ESTIMATED = ["cdl xdut.dl 0 15f", "cdlb xdut.dlb 0 15f", "cplate_p xdut.xsa.plate_p 0 3f", "cplate_n xdut.xsa.plate_n 0 3f"]
@@ -60,6 +65,10 @@ def slice_deck(template, dut, prefix):
     del lines[start:end]
     lines = [line for line in lines if "raw_offset_mv" not in line]
     text = "\n".join(lines) + "\n"
+    for early, late in READ:
+        if early not in text:
+            raise ValueError(f"the offset deck holds no {early!r}")
+        text = text.replace(early, late)
     text = re.sub(r"\bxdut\.(\w+)", lambda match: f"xdut.{prefix}{match[1]}", text)
     return re.sub(r"\bv\((dlb?)\)", r"v(xdut.\1)", text)
 
