@@ -1,11 +1,17 @@
 # columns half of the sense slice: precharge, column mux and write driver
 
-proc col_grid {value} {
+# grid and paint, shared by both halves and the top cell, in um
+
+proc slice_grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
-proc col_rect {layer x1 y1 x2 y2} {
-    box [col_grid $x1]um [col_grid $y1]um [col_grid $x2]um [col_grid $y2]um
+proc slice_rect {layer x1 y1 x2 y2} {
+    set xa [slice_grid [expr {min($x1, $x2)}]]
+    set xb [slice_grid [expr {max($x1, $x2)}]]
+    set ya [slice_grid [expr {min($y1, $y2)}]]
+    set yb [slice_grid [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
     paint $layer
 }
 
@@ -25,7 +31,7 @@ proc col_device {type w l cx cy pad} {
     select cell $name
     set def [instance list celldef $name]
     delete
-    getcell $def child 0 0 parent [col_grid $cx]um [col_grid $oy]um
+    getcell $def child 0 0 parent [slice_grid $cx]um [slice_grid $oy]um
     select cell
     identify $name
     select clear
@@ -44,14 +50,14 @@ proc col_strip {l} {
 }
 
 proc col_mcon {x y} {
-    col_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    col_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    slice_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    slice_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
 
 proc col_via {x y} {
-    col_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    col_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    col_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    slice_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    slice_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    slice_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc col_stack {x y} {
@@ -62,29 +68,29 @@ proc col_stack {x y} {
 # gate pad to a horizontal met1 line, on li
 proc col_gate {x pad_y line_y} {
     if {$line_y > $pad_y} {
-        col_rect li [expr {$x - 0.085}] [expr {$pad_y - 0.085}] [expr {$x + 0.085}] [expr {$line_y + 0.085}]
+        slice_rect li [expr {$x - 0.085}] [expr {$pad_y - 0.085}] [expr {$x + 0.085}] [expr {$line_y + 0.085}]
     } else {
-        col_rect li [expr {$x - 0.085}] [expr {$line_y - 0.085}] [expr {$x + 0.085}] [expr {$pad_y + 0.085}]
+        slice_rect li [expr {$x - 0.085}] [expr {$line_y - 0.085}] [expr {$x + 0.085}] [expr {$pad_y + 0.085}]
     }
     col_mcon $x $line_y
 }
 
 proc col_line {x1 x2 y {width 0.26}} {
-    col_rect metal1 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+    slice_rect metal1 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
 }
 
 proc col_tap {kind x y} {
     set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
     set cut [expr {$kind eq "n" ? "nsc" : "psc"}]
-    col_rect $diff [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-    col_rect li [expr {$x - 0.25}] [expr {$y - 0.085}] [expr {$x + 0.25}] [expr {$y + 0.085}]
-    col_rect $cut [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    col_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    slice_rect $diff [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    slice_rect li [expr {$x - 0.25}] [expr {$y - 0.085}] [expr {$x + 0.25}] [expr {$y + 0.085}]
+    slice_rect $cut [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    slice_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 proc col_label {ports name layer x1 y1 x2 y2} {
     upvar $ports found
-    box [col_grid $x1]um [col_grid $y1]um [col_grid $x2]um [col_grid $y2]um
+    box [slice_grid $x1]um [slice_grid $y1]um [slice_grid $x2]um [slice_grid $y2]um
     label $name c $layer
     dict set found $name [list $layer $x1 $y1 $x2 $y2]
 }
@@ -142,8 +148,8 @@ proc draw_columns {slice_width} {
     set pull_y 24.15
 
     # wells
-    col_rect nwell 0.7 8.0 [expr {$slice_width - 0.7}] 15.4
-    col_rect nwell 0.7 21.75 [expr {$slice_width - 0.7}] 25.65
+    slice_rect nwell 0.7 8.0 [expr {$slice_width - 0.7}] 15.4
+    slice_rect nwell 0.7 21.75 [expr {$slice_width - 0.7}] 25.65
 
     # rails
     col_line 0 $slice_width $vss_y 0.5
@@ -166,7 +172,7 @@ proc draw_columns {slice_width} {
 
     # vss rails and shields tied at both ends
     foreach x [list 0.4 [expr {$slice_width - 0.4}]] {
-        col_rect metal2 [expr {$x - 0.13}] [expr {$vss_y - 0.18}] [expr {$x + 0.13}] [expr {$vss_top_y + 0.18}]
+        slice_rect metal2 [expr {$x - 0.13}] [expr {$vss_y - 0.18}] [expr {$x + 0.13}] [expr {$vss_top_y + 0.18}]
         foreach y [list $vss_y $shield_p_y $shield_n_y $vss_top_y] {
             col_via $x $y
         }
@@ -196,8 +202,8 @@ proc draw_columns {slice_width} {
         set sel_n [lindex $sel_n_y $k]
 
         # bitlines
-        col_rect metal2 [expr {$bl - 0.13}] [expr {$mux_p_y - 0.18}] [expr {$bl + 0.13}] $height
-        col_rect metal2 [expr {$blb - 0.13}] [expr {$mux_p_y - 0.18}] [expr {$blb + 0.13}] $height
+        slice_rect metal2 [expr {$bl - 0.13}] [expr {$mux_p_y - 0.18}] [expr {$bl + 0.13}] $height
+        slice_rect metal2 [expr {$blb - 0.13}] [expr {$mux_p_y - 0.18}] [expr {$blb + 0.13}] $height
         col_label ports bl$k metal2 [expr {$bl - 0.13}] [expr {$height - 0.3}] [expr {$bl + 0.13}] $height
         col_label ports blb$k metal2 [expr {$blb - 0.13}] [expr {$height - 0.3}] [expr {$blb + 0.13}] $height
 
@@ -208,7 +214,7 @@ proc draw_columns {slice_width} {
             col_device pfet $pull_w $pre_l $x $pull_y bottom
             col_stack $line $pull_y
             col_mcon $source $pull_y
-            col_rect metal1 [expr {$source - 0.13}] $pull_y [expr {$source + 0.13}] $vdd_pre_y
+            slice_rect metal1 [expr {$source - 0.13}] $pull_y [expr {$source + 0.13}] $vdd_pre_y
             col_gate $x [col_pad pfet $pull_w $pull_y bottom] $pre_n_y
         }
 
@@ -219,7 +225,7 @@ proc draw_columns {slice_width} {
             set strip [expr {$mid + $side * $pre_strip}]
             col_mcon $strip $equal_y
             col_via $line $equal_y
-            col_rect metal1 [expr {min($line, $strip) - 0.13}] [expr {$equal_y - 0.18}] \
+            slice_rect metal1 [expr {min($line, $strip) - 0.13}] [expr {$equal_y - 0.18}] \
                 [expr {max($line, $strip) + 0.13}] [expr {$equal_y + 0.18}]
         }
 
@@ -238,15 +244,15 @@ proc draw_columns {slice_width} {
             # so dl and dlb see the same wiring.
             if {$bus eq "dl"} {
                 col_mcon $source $mux_n_end
-                col_rect metal1 [expr {$source - 0.13}] $dl_bus_y [expr {$source + 0.13}] $mux_n_end
+                slice_rect metal1 [expr {$source - 0.13}] $dl_bus_y [expr {$source + 0.13}] $mux_n_end
                 col_stack $source $mux_p_end
-                col_rect metal2 [expr {$source - 0.13}] $mux_p_end [expr {$source + 0.13}] $dl_bus_y
+                slice_rect metal2 [expr {$source - 0.13}] $mux_p_end [expr {$source + 0.13}] $dl_bus_y
                 col_via $source $dl_bus_y
             } else {
                 col_mcon $source $mux_p_end
-                col_rect metal1 [expr {$source - 0.13}] $mux_p_end [expr {$source + 0.13}] $dlb_bus_y
+                slice_rect metal1 [expr {$source - 0.13}] $mux_p_end [expr {$source + 0.13}] $dlb_bus_y
                 col_stack $source $mux_n_end
-                col_rect metal2 [expr {$source - 0.13}] $dlb_bus_y [expr {$source + 0.13}] $mux_n_end
+                slice_rect metal2 [expr {$source - 0.13}] $dlb_bus_y [expr {$source + 0.13}] $mux_n_end
                 col_via $source $dlb_bus_y
             }
         }
@@ -264,12 +270,12 @@ proc draw_columns {slice_width} {
     set dl_drop [expr {$pitch * 1.5}]
     set dlb_drop [expr {$slice_width - $dl_drop}]
     foreach {drop x bus_y} [list $dl_drop $dl_x $dl_bus_y $dlb_drop $dlb_x $dlb_bus_y] {
-        col_rect metal2 [expr {$drop - 0.2}] [expr {$jog_y - 0.18}] [expr {$drop + 0.2}] [expr {$dl_bus_y + 0.18}]
+        slice_rect metal2 [expr {$drop - 0.2}] [expr {$jog_y - 0.18}] [expr {$drop + 0.2}] [expr {$dl_bus_y + 0.18}]
         col_via $drop $bus_y
         col_via $drop $jog_y
         col_via $x $jog_y
         col_line [expr {min($drop, $x) - 0.2}] [expr {max($drop, $x) + 0.2}] $jog_y 0.36
-        col_rect metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$jog_y + 0.18}]
+        slice_rect metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$jog_y + 0.18}]
     }
 
     # write driver
@@ -294,11 +300,11 @@ proc draw_columns {slice_width} {
         col_stack $line $drive_n_y
         col_mcon $node $drive_n_y
         col_mcon $enable_node $drive_n_y
-        col_rect metal1 [expr {min($node, $enable_node) - 0.13}] [expr {$drive_n_y - 0.18}] \
+        slice_rect metal1 [expr {min($node, $enable_node) - 0.13}] [expr {$drive_n_y - 0.18}] \
             [expr {max($node, $enable_node) + 0.13}] [expr {$drive_n_y + 0.18}]
         set ground_y [expr {$drive_n_y - $drive_w / 2.0 + 0.18}]
         col_mcon $ground $ground_y
-        col_rect metal1 [expr {$ground - 0.13}] $vss_y [expr {$ground + 0.13}] $ground_y
+        slice_rect metal1 [expr {$ground - 0.13}] $vss_y [expr {$ground + 0.13}] $ground_y
         col_gate $enable_x [col_pad nfet $drive_w $drive_n_y top] $wde_track
         if {$side < 0} {
             col_gate $data_x [col_pad nfet $drive_w $drive_n_y top] $low_track
@@ -310,7 +316,7 @@ proc draw_columns {slice_width} {
         col_stack $line $restore_y
         set supply_y [expr {$restore_y + $restore_w / 2.0 - 0.18}]
         col_mcon $node $supply_y
-        col_rect metal1 [expr {$node - 0.13}] $supply_y [expr {$node + 0.13}] $vdd_y
+        slice_rect metal1 [expr {$node - 0.13}] $supply_y [expr {$node + 0.13}] $vdd_y
         col_gate $data_x [col_pad pfet $restore_w $restore_y bottom] $high_track
     }
 
@@ -333,23 +339,23 @@ proc draw_columns {slice_width} {
         col_device pfet $p_w $p_l $x $p_y bottom
         set n_pad [col_pad nfet $n_w $n_y top]
         set p_pad [col_pad pfet $p_w $p_y bottom]
-        col_rect li [expr {$x - 0.085}] [expr {$n_pad - 0.085}] [expr {$x + 0.085}] [expr {$p_pad + 0.085}]
+        slice_rect li [expr {$x - 0.085}] [expr {$n_pad - 0.085}] [expr {$x + 0.085}] [expr {$p_pad + 0.085}]
         col_mcon $x $input
 
         set n_out [expr {$x + [col_strip $n_l]}]
         set p_out [expr {$x + [col_strip $p_l]}]
         col_stack $n_out $n_y
         col_stack $p_out $p_y
-        col_rect metal2 [expr {min($n_out, $p_out) - 0.13}] [expr {$n_y - 0.18}] \
+        slice_rect metal2 [expr {min($n_out, $p_out) - 0.13}] [expr {$n_y - 0.18}] \
             [expr {max($n_out, $p_out) + 0.13}] [expr {$p_y + 0.18}]
-        col_via [col_grid [expr {($n_out + $p_out) / 2.0}]] $output
+        col_via [slice_grid [expr {($n_out + $p_out) / 2.0}]] $output
 
         set n_gnd [expr {$x - [col_strip $n_l]}]
         set p_vdd [expr {$x - [col_strip $p_l]}]
         col_mcon $n_gnd $n_y
-        col_rect metal1 [expr {$n_gnd - 0.13}] $vss_y [expr {$n_gnd + 0.13}] $n_y
+        slice_rect metal1 [expr {$n_gnd - 0.13}] $vss_y [expr {$n_gnd + 0.13}] $n_y
         col_mcon $p_vdd $p_y
-        col_rect metal1 [expr {$p_vdd - 0.13}] $p_y [expr {$p_vdd + 0.13}] $vdd_y
+        slice_rect metal1 [expr {$p_vdd - 0.13}] $p_y [expr {$p_vdd + 0.13}] $vdd_y
     }
 
     # nand: late input at 14.45, wde_b input at 15.55, nmos in series
@@ -362,30 +368,30 @@ proc draw_columns {slice_width} {
         col_device pfet $small_w $pmos_l $x $small_p_y bottom
         set n_pad [col_pad nfet $small_w $small_n_y top]
         set p_pad [col_pad pfet $small_w $small_p_y bottom]
-        col_rect li [expr {$x - 0.085}] [expr {$n_pad - 0.085}] [expr {$x + 0.085}] [expr {$p_pad + 0.085}]
+        slice_rect li [expr {$x - 0.085}] [expr {$n_pad - 0.085}] [expr {$x + 0.085}] [expr {$p_pad + 0.085}]
         col_mcon $x $input
         set p_vdd [expr {$x - $p_strip}]
         col_mcon $p_vdd $small_p_y
-        col_rect metal1 [expr {$p_vdd - 0.13}] $small_p_y [expr {$p_vdd + 0.13}] $vdd_y
+        slice_rect metal1 [expr {$p_vdd - 0.13}] $small_p_y [expr {$p_vdd + 0.13}] $vdd_y
         col_stack [expr {$x + $p_strip}] $small_p_y
     }
     set n_gnd [expr {$late_x - $n_strip}]
     col_mcon $n_gnd $small_n_y
-    col_rect metal1 [expr {$n_gnd - 0.13}] $vss_y [expr {$n_gnd + 0.13}] $small_n_y
+    slice_rect metal1 [expr {$n_gnd - 0.13}] $vss_y [expr {$n_gnd + 0.13}] $small_n_y
     set series_left [expr {$late_x + $n_strip}]
     set series_right [expr {$early_x - $n_strip}]
     col_mcon $series_left $small_n_y
     col_mcon $series_right $small_n_y
-    col_rect metal1 [expr {$series_left - 0.13}] [expr {$small_n_y - 0.18}] \
+    slice_rect metal1 [expr {$series_left - 0.13}] [expr {$small_n_y - 0.18}] \
         [expr {$series_right + 0.13}] [expr {$small_n_y + 0.18}]
     set late_out [expr {$late_x + $p_strip}]
-    col_rect metal2 [expr {$late_out - 0.13}] [expr {$high_track - 0.18}] [expr {$late_out + 0.13}] [expr {$small_p_y + 0.18}]
+    slice_rect metal2 [expr {$late_out - 0.13}] [expr {$high_track - 0.18}] [expr {$late_out + 0.13}] [expr {$small_p_y + 0.18}]
     col_via $late_out $high_track
     set n_out [expr {$early_x + $n_strip}]
     set p_out [expr {$early_x + $p_strip}]
     col_stack $n_out $small_n_y
-    col_rect metal2 [expr {$n_out - 0.13}] [expr {$small_n_y - 0.18}] [expr {$p_out + 0.13}] [expr {$small_p_y + 0.18}]
-    col_via [col_grid [expr {($n_out + $p_out) / 2.0}]] $high_track
+    slice_rect metal2 [expr {$n_out - 0.13}] [expr {$small_n_y - 0.18}] [expr {$p_out + 0.13}] [expr {$small_p_y + 0.18}]
+    col_via [slice_grid [expr {($n_out + $p_out) / 2.0}]] $high_track
 
     # routing tracks between the write-logic rows
     col_line 1.39 [expr {$dl_x - $drive_strip + 0.13}] $low_track
@@ -427,35 +433,22 @@ proc draw_columns {slice_width} {
 
 # amplifier half: paint and via helpers, all in um
 
-proc amp_num {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc amp_rect {layer x1 y1 x2 y2} {
-    set xa [amp_num [expr {min($x1, $x2)}]]
-    set xb [amp_num [expr {max($x1, $x2)}]]
-    set ya [amp_num [expr {min($y1, $y2)}]]
-    set yb [amp_num [expr {max($y1, $y2)}]]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
 proc amp_hwire {layer y x1 x2 {width 0.23}} {
     set half [expr {$width / 2.0}]
-    amp_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    slice_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 proc amp_vwire {layer x y1 y2 {width 0.23}} {
     set half [expr {$width / 2.0}]
-    amp_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    slice_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # li to met1; a flat (h) pad must sit on a horizontal met1 wire for its area
 proc amp_mcon {x y {orient s}} {
     set dy [expr {$orient eq "h" ? 0.115 : 0.145}]
-    amp_rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    amp_rect m1 [expr {$x - 0.145}] [expr {$y - $dy}] [expr {$x + 0.145}] [expr {$y + $dy}]
-    amp_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    slice_rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    slice_rect m1 [expr {$x - 0.145}] [expr {$y - $dy}] [expr {$x + 0.145}] [expr {$y + $dy}]
+    slice_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 # met1 to met2; the metal is longer across (v) or along (h) a horizontal track
@@ -467,23 +460,23 @@ proc amp_via1 {x y {orient v}} {
         set dx 0.16
         set dy 0.13
     }
-    amp_rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    amp_rect m2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    amp_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    slice_rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    slice_rect m2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    slice_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # met2 to met3
 proc amp_via2 {x y} {
-    amp_rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    amp_rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    amp_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    slice_rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    slice_rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    slice_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # met3 to met4
 proc amp_via3 {x y} {
-    amp_rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    amp_rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    amp_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    slice_rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    slice_rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    slice_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # li down to met2
@@ -503,8 +496,8 @@ proc amp_device {type x0 yb w l} {
         set dx 0.18
         set dy 0.31
     }
-    set x [amp_num [expr {$x0 - $dx}]]
-    set y [amp_num [expr {$yb - $dy}]]
+    set x [slice_grid [expr {$x0 - $dx}]]
+    set y [slice_grid [expr {$yb - $dy}]]
     box values ${x}um ${y}um ${x}um ${y}um
     global amp_device_count
     incr amp_device_count
@@ -525,7 +518,7 @@ proc amp_island {type x0 yb w lengths} {
         set left [expr {$x + 0.145}]
         if {[llength $contacts] > 0} {
             set previous [lindex $contacts end]
-            amp_rect li [expr {$previous - 0.085}] [expr {$yb - 0.02}] [expr {$left + 0.085}] [expr {$yb + $w + 0.02}]
+            slice_rect li [expr {$previous - 0.085}] [expr {$yb - 0.02}] [expr {$left + 0.085}] [expr {$yb + $w + 0.02}]
             lset contacts end [expr {($previous + $left) / 2.0}]
         } else {
             lappend contacts $left
@@ -547,13 +540,13 @@ proc amp_island_width {lengths} {
 
 # poly contact; its li is upright (v) or flat (h)
 proc amp_polycont {x y {orient v}} {
-    amp_rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    slice_rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
     if {$orient eq "v"} {
-        amp_rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+        slice_rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
     } else {
-        amp_rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+        slice_rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
     }
-    amp_rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    slice_rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 # gate pad above or below a finger at y, optionally moved sideways to xpad
@@ -562,14 +555,14 @@ proc amp_gatepad {xg l y {xpad ""}} {
         set xpad $xg
     }
     set half [expr {$l / 2.0}]
-    amp_rect poly [expr {min($xg - $half, $xpad - 0.135)}] [expr {$y - 0.165}] [expr {max($xg + $half, $xpad + 0.135)}] [expr {$y + 0.165}]
+    slice_rect poly [expr {min($xg - $half, $xpad - 0.135)}] [expr {$y - 0.165}] [expr {max($xg + $half, $xpad + 0.135)}] [expr {$y + 0.165}]
     amp_polycont $xpad $y h
 }
 
 # gate poly from the diffusion edge to a pad row
 proc amp_gateline {xg l y1 y2} {
     set half [expr {$l / 2.0}]
-    amp_rect poly [expr {$xg - $half}] $y1 [expr {$xg + $half}] $y2
+    slice_rect poly [expr {$xg - $half}] $y1 [expr {$xg + $half}] $y2
 }
 
 # tap strip under a rail, with its li and mcons; type p for vss, n for vdd
@@ -582,10 +575,10 @@ proc amp_rail {type y width x_end} {
         set cont nsc
     }
     amp_hwire m1 $y 0 $x_end $width
-    amp_rect $tap 0.9 [expr {$y - 0.17}] [expr {$x_end - 0.9}] [expr {$y + 0.17}]
-    amp_rect $cont 1.05 [expr {$y - 0.085}] [expr {$x_end - 1.05}] [expr {$y + 0.085}]
-    amp_rect li 0.95 [expr {$y - 0.165}] [expr {$x_end - 0.95}] [expr {$y + 0.165}]
-    amp_rect mcon 1.05 [expr {$y - 0.085}] [expr {$x_end - 1.05}] [expr {$y + 0.085}]
+    slice_rect $tap 0.9 [expr {$y - 0.17}] [expr {$x_end - 0.9}] [expr {$y + 0.17}]
+    slice_rect $cont 1.05 [expr {$y - 0.085}] [expr {$x_end - 1.05}] [expr {$y + 0.085}]
+    slice_rect li 0.95 [expr {$y - 0.165}] [expr {$x_end - 0.95}] [expr {$y + 0.165}]
+    slice_rect mcon 1.05 [expr {$y - 0.085}] [expr {$x_end - 1.05}] [expr {$y + 0.085}]
 }
 
 # dummy transistor on its own island, source, drain and gate on vss: the pad
@@ -602,7 +595,7 @@ proc amp_dummy {l x0 yb w side ypad yrail} {
         set yedge [expr {$yb + 0.3}]
     }
     amp_gatepad $xg $l $ypad
-    amp_rect li [expr {[lindex $cs 0] - 0.085}] [expr {min($yedge, $ypad - 0.085)}] [expr {[lindex $cs 1] + 0.085}] [expr {max($yedge, $ypad + 0.085)}]
+    slice_rect li [expr {[lindex $cs 0] - 0.085}] [expr {min($yedge, $ypad - 0.085)}] [expr {[lindex $cs 1] + 0.085}] [expr {max($yedge, $ypad + 0.085)}]
     if {$yrail ne ""} {
         amp_vwire li $xg $ypad $yrail 0.17
     }
@@ -628,18 +621,18 @@ proc amp_column {x0 ln wn lp wp side ybn ybp ypad} {
     }
     set xg [expr {$x0 + 0.29}]
     if {$wn > 0 && $wp > 0} {
-        amp_rect poly $xg [expr {$ybn + $wn}] [expr {$xg + $lmin}] $ybp
+        slice_rect poly $xg [expr {$ybn + $wn}] [expr {$xg + $lmin}] $ybp
     } elseif {$wn > 0} {
-        amp_rect poly $xg [expr {$ybn + $wn}] [expr {$xg + $lmin}] [expr {$ypad + 0.165}]
+        slice_rect poly $xg [expr {$ybn + $wn}] [expr {$xg + $lmin}] [expr {$ypad + 0.165}]
     } else {
-        amp_rect poly $xg [expr {$ypad - 0.165}] [expr {$xg + $lmin}] $ybp
+        slice_rect poly $xg [expr {$ypad - 0.165}] [expr {$xg + $lmin}] $ybp
     }
     if {$side eq "L"} {
         set xpad [expr {$x0 + 0.145}]
-        amp_rect poly [expr {$xpad - 0.135}] [expr {$ypad - 0.165}] [expr {$xg + $lmin}] [expr {$ypad + 0.165}]
+        slice_rect poly [expr {$xpad - 0.135}] [expr {$ypad - 0.165}] [expr {$xg + $lmin}] [expr {$ypad + 0.165}]
     } else {
         set xpad [expr {$xg + $lmin + 0.145}]
-        amp_rect poly $xg [expr {$ypad - 0.165}] [expr {$xpad + 0.135}] [expr {$ypad + 0.165}]
+        slice_rect poly $xg [expr {$ypad - 0.165}] [expr {$xpad + 0.135}] [expr {$ypad + 0.165}]
     }
     amp_polycont $xpad $ypad
     dict set result pad $xpad
@@ -774,7 +767,7 @@ proc draw_amp {slice_width} {
     }
 
     # nwell of the logic pmos, continued into the latch band above
-    amp_rect nwell 0.7 [expr {$ybp - 0.31}] [expr {$slice_width - 0.7}] [expr {$rail2 + 0.55 + 1.0 + 0.31}]
+    slice_rect nwell 0.7 [expr {$ybp - 0.31}] [expr {$slice_width - 0.7}] [expr {$rail2 + 0.55 + 1.0 + 0.31}]
     amp_rail n $rail2 $rail_width $slice_width
 
     # strongarm: reset and cross-coupled pmos over the logic's vdd rail
@@ -792,7 +785,7 @@ proc draw_amp {slice_width} {
             amp_gateline $xg 0.15 [expr {$yp2 + $w}] $ypp2
         }
         set xmid [lindex $contacts 1]
-        amp_rect poly [expr {[lindex $gates 0] - 0.075}] [expr {$ypp2 - 0.165}] [expr {[lindex $gates 1] + 0.075}] [expr {$ypp2 + 0.165}]
+        slice_rect poly [expr {[lindex $gates 0] - 0.075}] [expr {$ypp2 - 0.165}] [expr {[lindex $gates 1] + 0.075}] [expr {$ypp2 + 0.165}]
         amp_polycont $xmid $ypp2 h
         amp_vwire li $xmid $rail2 $yp2 0.17
     }
@@ -842,7 +835,7 @@ proc draw_amp {slice_width} {
     }
     amp_gateline [lindex $g2 0] $sn_l $ysnp $yn2
     amp_gateline [lindex $g2 1] $sn_l $ysnp $yn2
-    amp_rect poly [expr {[lindex $g2 0] - $sn_l / 2.0}] [expr {$ysnp - 0.165}] [expr {[lindex $g2 1] + $sn_l / 2.0}] [expr {$ysnp + 0.165}]
+    slice_rect poly [expr {[lindex $g2 0] - $sn_l / 2.0}] [expr {$ysnp - 0.165}] [expr {[lindex $g2 1] + $sn_l / 2.0}] [expr {$ysnp + 0.165}]
     amp_polycont [lindex $c2 1] $ysnp h
     amp_dummy $sn_l [expr {$x1 - 0.3 - $sn_one}] $yn2 $sn_fw top $ysn_top $rail3
     amp_dummy $sn_l [expr {$x3 + $sn_one + 0.3}] $yn2 $sn_fw top $ysn_top $rail3
@@ -1123,12 +1116,12 @@ proc draw_amp {slice_width} {
     set yr0 [expr {$rail4 + 0.8}]
     set x_rln [expr {$centre - 8.04}]
     set x_rlp [expr {$slice_width - $x_rln - $res_width}]
-    box values [amp_num $x_rln]um [amp_num $yr0]um [amp_num $x_rln]um [amp_num $yr0]um
+    box values [slice_grid $x_rln]um [slice_grid $yr0]um [slice_grid $x_rln]um [slice_grid $yr0]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rln w 0.35 l $res_column_l nx $res_columns snake 1 guard 0
     select cell rln
     upsidedown
     select clear
-    box values [amp_num $x_rlp]um [amp_num $yr0]um [amp_num $x_rlp]um [amp_num $yr0]um
+    box values [slice_grid $x_rlp]um [slice_grid $yr0]um [slice_grid $x_rlp]um [slice_grid $yr0]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rlp w 0.35 l $res_column_l nx $res_columns snake 1 guard 0
     select cell rlp
     sideways
@@ -1366,7 +1359,7 @@ proc draw_amp {slice_width} {
     amp_vwire m4 $centre $chan(1) $lane(5) 0.3
 
     # nwell of the input band
-    amp_rect nwell 0.7 [expr {$ybp_k - 0.31}] [expr {$slice_width - 0.7}] [expr {$yp5 + 2.0 + 0.31}]
+    slice_rect nwell 0.7 [expr {$ybp_k - 0.31}] [expr {$slice_width - 0.7}] [expr {$yp5 + 2.0 + 0.31}]
 
     # q down to the bottom edge
     set x_q [dict get $c(qinv) nR]
@@ -1396,7 +1389,7 @@ proc amp_caps {geometry} {
         set xorigin [expr {$xcap + $side * 0.73}]
         set half_w [expr {($cap_side + 1.86) / 2.0}]
         set half_h [expr {$half_capm + 0.2}]
-        box values [amp_num [expr {$xorigin - $half_w}]]um [amp_num [expr {$yc - $half_h}]]um [amp_num [expr {$xorigin - $half_w}]]um [amp_num [expr {$yc - $half_h}]]um
+        box values [slice_grid [expr {$xorigin - $half_w}]]um [slice_grid [expr {$yc - $half_h}]]um [slice_grid [expr {$xorigin - $half_w}]]um [slice_grid [expr {$yc - $half_h}]]um
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $cap_side l $cap_side
         if {$side < 0} {
             select cell $name
@@ -1406,7 +1399,7 @@ proc amp_caps {geometry} {
 
         # bottom plate down to its plate line
         set yv [expr {$yc + $half_capm + 0.24}]
-        amp_rect m3 [expr {$x_plate - 0.3}] [expr {$yc + 2.0}] [expr {$x_plate + 0.3}] [expr {$yv + 0.3}]
+        slice_rect m3 [expr {$x_plate - 0.3}] [expr {$yc + 2.0}] [expr {$x_plate + 0.3}] [expr {$yv + 0.3}]
         amp_via2 $x_plate $yv
         set yplate [dict get $geometry [expr {$side < 0 ? "yu1" : "yu2"}]]
         amp_vwire m2 $x_plate $yv $yplate 0.26
@@ -1414,7 +1407,7 @@ proc amp_caps {geometry} {
 
         # top plate through met4 down to the input vertical
         set ys [dict get $geometry y_in_n]
-        amp_rect m2 [expr {$x_in - 0.16}] [expr {[dict get $geometry y_in_p] - 0.16}] [expr {$x_in + 0.16}] [expr {$ys + 0.2}]
+        slice_rect m2 [expr {$x_in - 0.16}] [expr {[dict get $geometry y_in_p] - 0.16}] [expr {$x_in + 0.16}] [expr {$ys + 0.2}]
         amp_via2 $x_in $ys
         amp_via3 $x_in $ys
         set ym [dict get $geometry y_mid]
@@ -1452,27 +1445,22 @@ proc amp_labels {geometry rail1 rail2 rail3 rail4 rail5 rail6 rail7} {
         sae metal1 0.05 [expr {[dict get $geometry sae] - 0.1}] 0.3 [expr {[dict get $geometry sae] + 0.1}] \
         vbias metal1 0.05 [expr {[dict get $geometry yvb] - 0.1}] 0.3 [expr {[dict get $geometry yvb] + 0.1}] \
     ] {
-        box values [amp_num $x1]um [amp_num $y1]um [amp_num $x2]um [amp_num $y2]um
+        box values [slice_grid $x1]um [slice_grid $y1]um [slice_grid $x2]um [slice_grid $y2]um
         label $name c $layer
-        dict set ports $name [list $layer [amp_num $x1] [amp_num $y1] [amp_num $x2] [amp_num $y2]]
+        dict set ports $name [list $layer [slice_grid $x1] [slice_grid $y1] [slice_grid $x2] [slice_grid $y2]]
     }
 
     # the top cell joins the vss strap to the columns' and runs vdd up from the vdd strap's top
     set straps [dict create vss [list [expr {$x_vss - 0.13}] [expr {$x_vss + 0.13}] $rail7] \
         vdd [list [expr {$x_vdd - 0.13}] [expr {$x_vdd + 0.13}] $rail6]]
-    dict create height [amp_num $height] ports $ports straps $straps
+    dict create height [slice_grid $height] ports $ports straps $straps
 }
 
 # top cell: amplifier at the bottom, columns above it, ports labelled on their own metal
 
-proc slice_rect {layer x1 y1 x2 y2} {
-    box [col_grid $x1]um [col_grid $y1]um [col_grid $x2]um [col_grid $y2]um
-    paint $layer
-}
-
 proc slice_place {cell y} {
     box 0um 0um 0um 0um
-    getcell $cell child 0 0 parent 0um [col_grid $y]um
+    getcell $cell child 0 0 parent 0um [slice_grid $y]um
     select clear
 }
 
@@ -1533,7 +1521,7 @@ proc draw_slice {slice_width gap} {
         slice_port $name $layer $x1 [expr {$base + $y1}] $x2 [expr {$base + $y2}]
     }
 
-    box 0um 0um [col_grid $slice_width]um [col_grid $height]um
+    box 0um 0um [slice_grid $slice_width]um [slice_grid $height]um
     set outline {}
     foreach value [box values] { lappend outline [expr {$value / 2}] }
     property FIXED_BBOX $outline
