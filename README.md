@@ -206,17 +206,17 @@ Use
 
 The project needs `signoff`, the sign-off command of this workplace. It judges the benches against the locked limits, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending.
 
-It also needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Python 3 with pip, and the SKY130 PDK under PDK_ROOT. Each make target that runs Python installs the packages in requirements.txt (numpy and pytest) first, so both commands below work alone on a fresh machine.
+It also needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pip, and the SKY130 PDK under PDK_ROOT. Each make target that runs Python installs the packages in requirements.txt (numpy and pytest) first, so both commands below work alone on a fresh machine.
 
 The main job, the whole macro writing and reading its pattern at the typical corner:
 
     make macro
 
-The tests (pytest, then `signoff run` on every configuration in signoff/, then the pending list):
+The tests (pytest, then `signoff run` on both configurations in signoff/, the drawn slice's beside the macro's, then the pending list):
 
     make test
 
-`.ci/run` installs the tools that are missing, builds the sequencer from source and calls `make test`. The studies behind the figures below are make targets that CI does not run:
+`.ci/run` installs the tools that are missing and calls `make test`, which builds the sequencer and the slice's GDS from source. The studies behind the figures below are make targets that CI does not run:
 
 | Target | What it runs |
 |---|---|
@@ -224,6 +224,7 @@ The tests (pytest, then `signoff run` on every configuration in signoff/, then t
 | `make read-window` | nominal read_timing runs at every corner and crossing, typed out as sa_offset's table of read word lines |
 | `make residue-study` | the offset residue by device group, scratch runs with mismatch off |
 | `python3 scripts/retention_study.py CORNER...` | the slow-ramp retention with one threshold offset at a time (note 'Bitcell retention on the slow ramp') |
+| `make layout-plot` | doc/sense_slice.png from the slice's GDS |
 
 The corner crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, and the kit's passives against its transistors) are corners of signoff/crossings/crossings.toml, which CI never runs. doc/crossings.rst gives each run's command and figures. `python3 -m meas.bench_cpu build/signoff/fagus/spec CORNER...` sums each bench's core-minutes by corner from the last line that every deck prints.
 
@@ -234,8 +235,9 @@ Layout of the tree
 |---|---|
 | cells/ | one SPICE subcircuit a block; cells/array.spice is typed out by scripts/gen_array.py |
 | rtl/ | the sequencer, and the thin wrapper that d_cosim runs in the benches |
+| layout/ | the Magic script that draws the sense slice, and the column pitch it is drawn to |
 | benches/ | ngspice testbenches; the pattern stimulus and the slice column loads are typed out by scripts/ |
 | meas/ | Python measurements that a deck cannot make, with their tests in tests/ |
-| signoff/ | the configuration, the locked limits it includes, the pending list, and the crossings' configuration in signoff/crossings/ |
+| signoff/ | the macro's configuration (fagus.toml) and the drawn slice's (sense_slice.toml), the locked limits they include, the pending list, and the crossings' configuration in signoff/crossings/ |
 | scripts/ | generators of the typed-out netlists and tables, and the studies |
 | doc/ | the design review table, the datasheet notes and one note for each design failure |
