@@ -3,7 +3,7 @@ fagus-sense
 
 fagus-sense is a 64-word by 4-bit synchronous SRAM macro on SKY130 for automotive and industrial microcontrollers. Its sense amplifiers store their own offset on cap_mim_m3_1 coupling capacitors while the bitlines precharge, so each one reads a 25 mV bitline split at every corner from 1.62 to 1.98 V and -40 to 125 C.
 
-The 256 cells form 16 rows of 16 columns. Bit b of word w sits in column 4b + w, so one sense slice under four columns serves one data bit. A read or a write takes a frame of four 2 ns clock periods. The sequencer is synthesisable SystemVerilog, and everything else is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1.
+The 256 cells form 16 rows of 16 columns. Bit b of word w sits in column 4b + w, so one sense slice under four columns serves one data bit. A read or a write takes a frame of four 2 ns clock periods. The sequencer is synthesisable SystemVerilog, and everything else is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The sense slice is drawn in Magic from the kit's device generators, and every bench that holds the slice simulates its extracted netlist.
 
 ```
 CLK RST_N SLP             row, sel, phases
@@ -18,74 +18,100 @@ RDY <-----                                       v                              
 Results
 -------
 
-Figures from `signoff run signoff/fagus.toml` in the CI run of commit f062181 (`.ci/run` on a clean clone beside a copy of the shared folder, 8 cores, 20.2 minutes of wall time), at the five corners of the specification unless a row names fewer. Worst is the worst corner, or the worst sample where the row takes each sample.
+Figures from `signoff run` on signoff/fagus.toml and signoff/sense_slice.toml in the CI run of commit a7e0b64 (`.ci/run` on a clean clone beside a copy of the shared folder, 8 cores, 30.3 minutes of wall time), at the five corners of the specification unless a row names fewer. Worst is the worst corner, or the worst sample where the row takes each sample.
+
+The drawn slice's extracted netlist (C only) replaces the slice in macro_pattern, macro_standby, slice_read, slice_wake, read_timing and phase_timing, while the array, decoder, read timer, phase drivers and bias stay schematic. signoff labels such a row "on the schematic" because the bench holds schematic cells beside the extracted slice. sa_offset and sa_loop run the amplifier's schematic, as the specification sets its offset on the schematic.
 
 | Row | Limit | Worst | Range over corners | Status |
 |---|---|---|---|---|
-| function_typical, correct bits of 512 at tt | at least 512 | 512 | | met |
-| function_corners, correct bits of 512 | at least 512 | 512 | 512 at every corner | met |
-| access_time, clock edge to valid Q | at most 5 ns | 4.18 ns (ss_cold) | 3.85 to 4.18 ns; 3.93 ns at tt | met on the schematic slice |
-| read_energy per word at tt | at most 3.5 pJ | 3.147 pJ | | met |
-| read_25mv, read errors of 40 seeds | 0 | 0 | 0 at every corner | met on the schematic slice |
-| read_split at sense enable | at most 25 mV | 24.00 mV (fs_hot, sample 1) | 23.40 to 24.00 mV | met |
-| sa_offset after compensation, sigma of 40 seeds | at most 4 mV | 2.42 mV (fs_hot) | 1.72 to 2.42 mV | met |
-| sa_offset_tt, the same at tt alone, for the auto-zero fault (project row) | at most 4 mV | 1.72 mV | | met |
-| sa_offset_raw before compensation, sigma of 40 seeds | stretch | 10.20 mV (ss_cold) | 8.56 to 10.20 mV | measured |
-| autozero_stability, phase margin | at least 60 deg | 92.3 deg (sf_cold) | 92.3 to 97.3 deg | met |
+| function_typical, correct bits of 512 at tt | at least 512 | 512 | | met, extracted slice |
+| function_corners, correct bits of 512 | at least 512 | 512 | 512 at every corner | met, extracted slice |
+| access_time, clock edge to valid Q | at most 5 ns | 4.63 ns (ss_cold) | 4.03 to 4.63 ns; 4.20 ns at tt | met, extracted slice |
+| read_energy per word at tt | at most 3.5 pJ | 3.964 pJ | | missed, extracted slice; pending (note 'Read energy on the extracted slice') |
+| read_25mv, read errors of 40 seeds | 0 | 0 | 0 at every corner | met, extracted slice |
+| read_split at sense enable | at most 25 mV | 24.73 mV (fs_hot, sample 13) | 23.62 to 24.73 mV | met, extracted slice |
+| sa_offset after compensation, sigma of 40 seeds | at most 4 mV | 2.18 mV (ss_cold) | 1.41 to 2.18 mV | met, schematic |
+| sa_offset_tt, the same at tt alone, for the auto-zero fault (project row) | at most 4 mV | 1.41 mV | | met, schematic |
+| sa_offset_raw before compensation, sigma of 40 seeds | stretch | 10.53 mV (ss_cold) | 8.51 to 10.53 mV | measured, schematic |
+| slice_offset after compensation, sigma of 40 seeds at tt (sense_slice.toml) | at most 4 mV | 2.70 mV | | met, extracted slice |
+| slice_offset_corners, the same at tt, ss_cold and fs_hot (project row) | at most 4 mV | 3.96 mV (ss_cold) | 2.70 to 3.96 mV | met, extracted slice |
+| slice_offset_band, mean plus and minus 3 sigma (project row) | -12 to 12 mV | -13.57 mV (ss_cold) | -13.57 to 10.21 mV | missed at ss_cold; pending (note 'Slice offset: preamplifier gain lost to the drawn output wiring') |
+| slice_offset_nominal, mismatch off | stretch | -1.24 mV at tt | -1.84 to -1.24 mV | measured, extracted slice |
+| slice_offset_schematic, the same deck on the schematic slice | stretch | 0.02 mV at tt | -0.04 to 0.06 mV | measured, schematic |
+| autozero_stability, phase margin | at least 60 deg | 92.2 deg (sf_cold) | 92.2 to 97.3 deg | met |
 | preamp_noise over the sense window, an estimate from .noise | stretch | 1.14 mV at tt | 0.95 to 1.41 mV | measured |
-| read_snm at 1.62 V, mean minus 3 sigma of 40 seeds | at least 60 mV | 391 mV (sf_cold) | 391 to 449 mV | met |
+| read_snm at 1.62 V, mean minus 3 sigma of 40 seeds | at least 60 mV | 391 mV (sf_cold) | 391 to 510 mV | met |
 | read_snm_tt, the same at tt alone, for the cell sizing fault (project row) | at least 60 mV | 430 mV | | met |
-| retention_slow at 1.8 V, mean minus 3 sigma of 40 seeds | at least 0.5 V | 0.727 V (ff_hot) | 0.727 to 1.022 V | met |
-| retention_slow_lowest, the lowest of the same 40 seeds (project row) | stretch, at least 0.5 V | 0.836 V (tt, sample 15) | 0.836 to 1.118 V | met |
+| retention_slow at 1.8 V, mean minus 3 sigma of 40 seeds | at least 0.5 V | 0.727 V (ff_hot) | | met |
+| retention_slow_lowest, the lowest of the same 40 seeds (project row) | stretch, at least 0.5 V | 0.836 V (tt, sample 15) | | met |
 | retention_fast at 1.8 V, 1 us ramp, mean minus 3 sigma of 40 seeds | stretch | 1.49 V (tt) | | measured |
 | standby_current at ff_hot | stretch, at most 3 uA | 5.54 uA | | missed; the array's leakage |
-| wake_read, errors in the first accepted read after sleep (project row) | 0 | 0 | 0 at every corner | met |
-| wake_split in that read (project row) | at most 25 mV | 23.94 mV (fs_hot) | 23.48 to 23.94 mV | met |
-| autozero_settling to 1 % of a 20 mV step (project row) | at most 2 ns | 1.89 ns (ss_cold) | 1.11 to 1.89 ns | met |
-| preamp_overshoot, preamplifier outputs above the supply, 40 seeds (project row) | at most 0.2 V | 0.053 V (ss_cold, sample 35) | | met |
-| normal_split at sense enable of a normal read, 20 seeds at ss_cold, sf_cold and ff_hot (project row) | at least 50 mV | 168.7 mV (ff_hot, sample 3) | 168.7 to 367.6 mV | met |
-| typical_swing of the read bitline at tt (project row) | stretch, at most 300 mV | 235.0 mV | | met |
-| phase_order_read, least gap of a read's first edge (project row) | at least 0 ps | 119.1 ps (ff_hot) | 119.1 to 257.7 ps | met |
-| phase_order_write, least gap of a write's first edge (project row) | at least 0 ps | 74.6 ps (ff_hot) | 74.6 to 134.9 ps | met |
-| sense_enable_delay, sequencer output to sae (project row) | at most 0.15 ns | 0.127 ns (ss_cold) | 0.071 to 0.127 ns | met |
-| read_select_off, nmos column selects in a read frame (project row) | at most 100 mV | 2.6 mV (ff_hot) | | met |
-| write_select_order, nmos select ahead of wde (project row) | at least 0 ps | 186.5 ps (ff_hot) | 186.5 to 375.4 ps | met |
-| amp_read_energy, one slice's amplifier pin per read, mean of 40 seeds | stretch | 371 fJ at tt | | measured |
+| wake_read, errors in the first accepted read after sleep (project row) | 0 | 0 | 0 at every corner | met, extracted slice |
+| wake_split in that read (project row) | at most 25 mV | 24.05 mV (fs_hot) | 23.58 to 24.05 mV | met, extracted slice |
+| autozero_settling to 1 % of a 20 mV step (project row) | at most 2 ns | 1.89 ns (ss_cold) | 1.10 to 1.89 ns | met |
+| preamp_overshoot, preamplifier outputs above the supply in the 25 mV reads, 40 seeds (project row) | at most 0.2 V | 0.022 V (ss_cold, sample 29) | | met, extracted slice |
+| preamp_overshoot_normal, the same on read_timing's normal read, 20 seeds (project row) | at most 0.2 V | 0.014 V (ss_cold, sample 13) | | met, extracted slice |
+| normal_split at sense enable of a normal read, 20 seeds (project row) | at least 50 mV | 123.3 mV (fs_hot, sample 3) | 123.3 to 318.5 mV | met, extracted slice |
+| typical_swing of the read bitline at tt (project row) | stretch, at most 300 mV | 222.8 mV | | met, extracted slice |
+| phase_order_read, least gap of a read's first edge (project row) | at least 0 ps | 97.1 ps (ff_hot) | 97.1 to 206.4 ps | met, extracted slice |
+| phase_order_write, least gap of a write's first edge (project row) | at least 0 ps | 78.7 ps (ff_hot) | 78.7 to 186.8 ps | met, extracted slice |
+| sense_enable_delay, sequencer output to sae (project row) | at most 0.15 ns | 0.142 ns (ss_cold) | 0.078 to 0.142 ns | met, extracted slice |
+| read_select_off, nmos column selects in a read frame (project row) | at most 100 mV | 3.6 mV (ff_hot) | | met, extracted slice |
+| write_select_order, nmos select ahead of wde (project row) | at least 0 ps | 181.2 ps (ff_hot) | 181.2 to 360.4 ps | met, extracted slice |
+| amp_read_energy, one slice's amplifier pin per read, mean of 40 seeds | stretch | 561 fJ at tt | | measured, extracted slice |
 | bias_read_energy, the bias reference per read, mean of 40 seeds | stretch | 63 fJ at tt | | measured |
 
 The sequencer rows and model_agreement have no bench yet and stand on the pending list.
 
-The amplifier has changed since that run, and the table is of the amplifier before. A PMOS now ties the preamplifier outputs together from the decision until the next auto-zero, and the StrongARM's cross-coupled nmos are twice as wide (design-failure note 'Sense amplifier: high preamplifier output kicked above the supply on a normal read', and 'StrongARM cross-coupled pair'). Two rows were added with the tie: preamp_overshoot_normal holds the preamplifier outputs on read_timing's normal read, and normal_split now runs 20 seeds at every corner. Their figures from runs of the new circuit are in those notes.
-
-Both circuit faults are caught in that run. The auto-zero switch gate on the wrong phase (tests/faults/autozero_phase.patch) gave 8.58 mV on sa_offset_tt against 4 mV. The pull-downs drawn with the pass gates' long channel and the pass gates at the minimum length (tests/faults/cell_sizes.patch) gave 57.5 mV on read_snm_tt against 60 mV, a narrow catch that any change to the cell must recheck. The lowest retention samples at the other corners are ss_cold 1.118 V, ff_hot 0.877 V, sf_cold 1.063 V and fs_hot 0.910 V. The spread and its long upper tail come from the floating bitline of the ramp method (note 'Bitcell retention on the slow ramp').
+All three faults are caught in that run. The auto-zero switch gate on the wrong phase (tests/faults/autozero_phase.patch) gave 8.51 mV on sa_offset_tt against 4 mV. The pull-downs drawn with the pass gates' long channel and the pass gates at the minimum length (tests/faults/cell_sizes.patch) gave 57.5 mV on read_snm_tt against 60 mV, a narrow catch that any change to the cell must recheck. The preamplifier input finger drawn without its poly contact (tests/faults/preamp_contact.patch) failed lvs of sense_slice, with one more nfet and one more net in the layout. The lowest retention samples at the other corners are ss_cold 1.118 V, ff_hot 0.877 V, sf_cold 1.063 V and fs_hot 0.910 V. The spread and its long upper tail come from the floating bitline of the ramp method (note 'Bitcell retention on the slow ramp').
 
 macro_pattern in that run, per corner: 512 correct bits, 132 reads, and
 
 | Corner | access_ns | energy_pj | CPU minutes |
 |---|---|---|---|
-| tt | 3.93 | 3.147 | 14.6 |
-| ss_cold | 4.18 | 2.497 | 14.1 |
-| ff_hot | 3.85 | 4.186 | 14.3 |
-| sf_cold | 4.09 | 2.410 | 14.4 |
-| fs_hot | 4.13 | 2.676 | 13.3 |
+| tt | 4.20 | 3.964 | 20.6 |
+| ss_cold | 4.63 | 3.118 | 20.1 |
+| ff_hot | 4.03 | 5.160 | 19.7 |
+| sf_cold | 4.43 | 3.038 | 21.5 |
+| fs_hot | 4.48 | 3.334 | 20.0 |
 
-The CPU minutes are ngspice's own total analysis time of each run (`rusage all`). The bench's time-out is 100 minutes. The first cut took 46 to 48 CPU minutes a corner. The deck's solver options were chosen on a short march against ngspice's default tolerances (design-failure note 'Macro pattern run time'), and on the final circuit they kept access_ns within 0.01 % and energy_pj within 0.2 % of the reference at 35 % of its CPU time.
+The CPU minutes are ngspice's own total analysis time of each run (`rusage all`), in a CI run that kept ten simulations on eight cores for its first eight minutes. With three other simulations on the machine, `signoff sim signoff/fagus.toml macro_pattern --corner tt -j 1` on the same circuit printed 15.0 CPU minutes, and an earlier drawing of the slice run alone printed 13.3, against 14.6 on the schematic slice in the CI run of f062181. The bench's time-out is 100 minutes. The deck's solver options were chosen on a short march against ngspice's default tolerances (design-failure note 'Macro pattern run time').
+
+Drawn sense slice
+-----------------
+
+The slice is 18.48 um wide, four bitcell columns at the 4.62 um pitch that layout/column_pitch.rst estimates under the kit's logic rules, and 69.36 um tall (doc/sense_slice_layout.rst, with the floorplan, the ports and the extracted wiring). signoff/sense_slice.toml passes DRC in KLayout's deck and Magic's rules and an LVS match of 115 devices and 27 ports, and extracts 239.7 fF of wiring in 512 capacitors, none of them reduced. The preamplifier inputs carry 6.97 and 6.92 fF of wiring, the outputs 7.40 and 7.10 fF, and sae, pre_n and the selects couple nothing into the inputs or the plates.
+
+The figures that moved between the schematic slice with its estimated loads and the extracted slice:
+
+| Figure | Schematic slice | Extracted slice | Run |
+|---|---|---|---|
+| access_ns at tt / ss_cold | 3.94 / 4.18 | 4.20 / 4.63 | macro_pattern; schematic from the amplifier's final tt run and the CI run of f062181 |
+| energy_pj at tt | 3.180 | 3.964 | macro_pattern at tt |
+| energy_slice_pj at tt, four slices | 1.463 (earlier amplifier) | 2.208 | macro_pattern at tt; schematic from the CI run of f062181 |
+| amp_energy_fj at tt, one slice | 381 | 561 | slice_read, 40 seeds |
+| normal_split_mv at tt, nominal | 310.7 | 180.4 | read_timing --samples 0 |
+| offset sigma at tt / ss_cold, 40 seeds | 1.41 / 2.18 (sa_offset) | 2.70 / 3.96 (slice_offset) | CI run of a7e0b64 |
+| nominal offset at tt / ss_cold | 0.02 / -0.04 | -1.24 / -1.74 | slice_offset, mismatch off |
+| preamplifier gain at sense enable, ss_cold | 3.47 | 2.03 | probe of the nominal slice_offset deck |
+
+The data lines carry 10.4 fF of drawn wiring each and the plates 8.4 to 8.6 fF, which lowers the split that reaches the amplifier in a normal read; the amplifier's drawn wiring adds to its energy and slows its decision. The read energy and the offset band are on the pending list, with their causes and attempts in the notes 'Read energy on the extracted slice' and 'Slice offset: preamplifier gain lost to the drawn output wiring'.
 
 Read energy
 -----------
 
 Each block of the core has its own supply in macro_pattern, and the bench prints its energy over every read's 8 ns frame beside energy_pj. The budget lines are those of the plan's energy table; the three amplifier lines are one supply pin.
 
-| Block and plan line | Budget | First cut | Commit 005b2b8 | Now, tt | Change behind the cut |
-|---|---|---|---|---|---|
-| bitlines, data lines and precharge (energy_precharge_pj) | 0.4 pJ | 1.2 pJ, estimated for full swing | 0.314 pJ | 0.328 pJ | a read timer ends each read's word line on a replica bitline, the pass gate is 1.0 um long, and the precharge pull-ups are 0.6 um with a recovery pulse in the write driver |
-| tails and reference, auto-zero switches and boost, StrongARM and latches (energy_slice_pj and energy_bias_pj) | 0.8 + 0.3 + 0.35 pJ | 2.46 pJ, estimated and measured | 2.120 pJ | 1.463 + 0.063 pJ | tails from 36.5 uA to 17 uA at tt, the boost removed and 1.5 um switches, the StrongARM resetting on its own decision, a keeper in place of the tail latch, minimum output latch |
-| decoder, word line and read timer (energy_decoder_pj) | 0.3 pJ | 0.25 pJ, estimated | 0.828 pJ | 0.553 pJ | a two-cell replica with a smaller dummy row and stop nand, row drivers sized to the shorter pass gate's word line |
-| phase drivers, column selects and isolation (energy_phase_pj) | 0.6 pJ | 1.15 pJ, measured | 1.097 pJ | 0.740 pJ | final stages sized to measured loads, nmos column selects raised only in writes, the smaller precharge gates on pre_n |
-| array (energy_array_pj) | | | 0.000 pJ | 0.000 pJ | |
-| total (energy_pj) | 2.75 pJ | 5.58 pJ, measured | 4.358 pJ | 3.147 pJ | |
+| Block and plan line | Budget | First cut | Commit 005b2b8 | Schematic slice, tt (f062181) | Extracted slice, tt (a7e0b64) | Change behind the cut |
+|---|---|---|---|---|---|---|
+| bitlines, data lines and precharge (energy_precharge_pj) | 0.4 pJ | 1.2 pJ, estimated for full swing | 0.314 pJ | 0.328 pJ | 0.342 pJ | a read timer ends each read's word line on a replica bitline, the pass gate is 1.0 um long, and the precharge pull-ups are 0.6 um with a recovery pulse in the write driver |
+| tails and reference, auto-zero switches and boost, StrongARM and latches (energy_slice_pj and energy_bias_pj) | 0.8 + 0.3 + 0.35 pJ | 2.46 pJ, estimated and measured | 2.120 pJ | 1.463 + 0.063 pJ | 2.208 + 0.064 pJ | tails from 36.5 uA to 17 uA at tt, the boost removed and 1.5 um switches, the StrongARM resetting on its own decision, a keeper in place of the tail latch, minimum output latch |
+| decoder, word line and read timer (energy_decoder_pj) | 0.3 pJ | 0.25 pJ, estimated | 0.828 pJ | 0.553 pJ | 0.553 pJ | a two-cell replica with a smaller dummy row and stop nand, row drivers sized to the shorter pass gate's word line |
+| phase drivers, column selects and isolation (energy_phase_pj) | 0.6 pJ | 1.15 pJ, measured | 1.097 pJ | 0.740 pJ | 0.797 pJ | final stages sized to measured loads, nmos column selects raised only in writes, the smaller precharge gates on pre_n |
+| array (energy_array_pj) | | | 0.000 pJ | 0.000 pJ | 0.000 pJ | |
+| total (energy_pj) | 2.75 pJ | 5.58 pJ, measured | 4.358 pJ | 3.147 pJ | 3.964 pJ | |
 
-The column of commit 005b2b8 is macro_pattern at tt after the read timer and the first amplifier and phase-driver cuts, and before the last round. The read timer is described in the note 'Read timer and cell read current', and each cut has its figures in a design-failure note ('Phase driver energy', 'Sense amplifier: read energy over its share', 'Read timer: split margin at sf_cold with a small replica'). The decoder line is over its budget because the plan's 0.25 pJ estimate had neither the long pass gate's gate load on the word line nor the read timer. The three amplifier lines together are 1.53 pJ against 1.45 pJ. The read is 0.35 pJ under the limit, not the 0.75 pJ that the plan's total aimed at.
+The column of commit 005b2b8 is macro_pattern at tt after the read timer and the first amplifier and phase-driver cuts, and before the last round. The read timer is described in the note 'Read timer and cell read current', and each cut has its figures in a design-failure note ('Phase driver energy', 'Sense amplifier: read energy over its share', 'Read timer: split margin at sf_cold with a small replica'). The decoder line is over its budget because the plan's 0.25 pJ estimate had neither the long pass gate's gate load on the word line nor the read timer. The three amplifier lines together are 1.53 pJ against 1.45 pJ. On the schematic slice the read was 0.35 pJ under the limit, not the 0.75 pJ that the plan's total aimed at. On the extracted slice the amplifiers' pin rises by 0.74 pJ, from the wiring of the nets that switch in every read, and the read is 0.46 pJ over the limit (note 'Read energy on the extracted slice'). The phase drivers' line moved little, because the core's estimated phase wires across the slices were removed when each slice's extraction began to carry its share.
 
 Sense amplifier offset
 ----------------------
@@ -97,7 +123,7 @@ A deck is given no corner name, so the word line is taken from a table. benches/
 The bench prints the bitline split at 0.1, 0.2, 0.3, 0.5 and 1.0 ns after the word line's rise, in percent of the split at sense enable, for a reference split in its first transient. read_timing's rows are its nominal runs at commit 8e3ae1a (`signoff sim signoff/fagus.toml read_timing --corner C --samples 0`) and sa_offset's the mean of its 40 seeds in the CI run of commit f062181, with the same circuits:
 
 | Corner | Bench | 0.1 ns | 0.2 ns | 0.3 ns | 0.5 ns | 1.0 ns |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | tt | read_timing | 28 | 86 | 137 | 106 | 101 |
 | tt | sa_offset | 20 | 75 | 129 | 109 | 100 |
 | ss_cold | read_timing | 12 | 47 | 83 | 146 | 100 |
@@ -149,7 +175,7 @@ Forty seeds estimate a sigma to about 11 %. Nine sizes lie within 10 % of the ki
 Terms in mV, referred to the data-line split like the offset, and each group's share of the root-sum-square's variance at tt and fs_hot. The search step leaves terms under 0.01 mV unresolved.
 
 | Group | tt | ss_cold | ff_hot | sf_cold | fs_hot | Share at tt | Share at fs_hot |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | StrongARM cross-coupled nmos (xsn1, xsn2) | 1.17 | 1.40 | 1.15 | 1.26 | 1.64 | 44.9 % | 44.1 % |
 | StrongARM input pair (xsa1, xsa2) | 0.92 | 1.19 | 0.98 | 1.01 | 1.34 | 28.0 % | 29.6 % |
 | preamplifier pair (xm1, xm2) | 0.81 | 1.06 | 0.82 | 0.92 | 1.15 | 21.7 % | 21.7 % |
@@ -177,27 +203,28 @@ The largest term at every corner is the StrongARM's cross-coupled nmos pair, wit
 CPU of each bench
 -----------------
 
-Core-minutes in the CI run of commit f062181, by corner, from `python3 -m meas.bench_cpu build/signoff/fagus/spec tt ss_cold ff_hot sf_cold fs_hot`. Every deck ends with ngspice's `rusage`, and each run's time is the elapsed time that ngspice printed last, with one run a core. The faults' runs are summed the same way from build/signoff/fagus/faults/NAME/run/spec. The spec check took 1144 s and the faults 66 s of the run's 1213 s of wall time on 8 cores.
+Core-minutes in the CI run of commit a7e0b64, by corner, from `python3 -m meas.bench_cpu build/signoff/fagus/spec tt ss_cold ff_hot sf_cold fs_hot` and the same on build/signoff/sense_slice/spec. Every deck ends with ngspice's `rusage`, and each run's time is the elapsed time that ngspice printed last, with one run a core. The faults' runs are summed the same way from build/signoff/NAME/faults/FAULT/run/spec. sense_slice.toml runs beside fagus.toml with two cores, so for its first eight minutes ten simulations share the eight cores and every elapsed time in that stretch is inflated by about a quarter. The plan's lines are those for the extracted slice.
 
 | Bench | Runs | tt | ss_cold | ff_hot | sf_cold | fs_hot | Total | Plan line |
 |---|---|---|---|---|---|---|---|---|
-| macro_pattern | 5 | 14.73 | 14.28 | 14.48 | 14.54 | 13.44 | 71.47 | 100, at most 20 a corner |
-| slice_read | 200 | 8.47 | 7.51 | 7.37 | 7.65 | 7.18 | 38.18 | 50 |
-| sa_offset | 200 | 3.62 | 3.60 | 4.07 | 3.71 | 3.57 | 18.58 | 30 with its fault |
-| autozero_phase fault, sa_offset | 40 | 4.19 | | | | | 4.19 | |
-| read_timing | 61 | 0.05 | 1.50 | 1.13 | 1.47 | | 4.13 | 6 |
-| cell_srrv | 200 | 1.35 | 1.25 | 1.25 | 1.17 | 1.22 | 6.24 | 20 for these seven, the drawn slice's checks and the other faults |
-| phase_timing | 5 | 0.66 | 0.59 | 0.62 | 0.62 | 0.64 | 3.13 | |
-| macro_standby | 1 | | | 1.80 | | | 1.80 | |
-| slice_wake | 5 | 0.21 | 0.21 | 0.18 | 0.19 | 0.16 | 0.95 | |
-| cell_snm | 200 | 0.14 | 0.15 | 0.15 | 0.14 | 0.15 | 0.74 | |
-| cell_sizes fault, cell_snm | 40 | 0.15 | | | | | 0.15 | |
-| sa_loop | 5 | 0.02 | 0.02 | 0.02 | 0.02 | 0.02 | 0.09 | |
-| total | 962 | | | | | | 149.65 | 236 |
+| macro_pattern | 5 | 20.95 | 20.38 | 20.05 | 21.86 | 20.40 | 103.63 | 80, at most 16 a corner |
+| slice_read | 200 | 16.60 | 15.29 | 12.90 | 10.98 | 11.05 | 66.82 | 42 |
+| sa_offset | 200 | 4.53 | 4.84 | 5.53 | 5.48 | 4.25 | 24.63 | 28 with its fault |
+| autozero_phase fault, sa_offset | 40 | 6.09 | | | | | 6.09 | |
+| slice_offset (sense_slice.toml) | 123 | 4.70 | 4.77 | | | 4.62 | 14.09 | 15 |
+| read_timing | 101 | 2.34 | 2.54 | 1.98 | 2.30 | 2.11 | 11.29 | 9 |
+| cell_srrv | 200 | 1.36 | 1.41 | 1.30 | 1.36 | 1.39 | 6.82 | 16 for these seven, DRC, LVS, extraction and the other faults |
+| phase_timing | 5 | 0.75 | 0.80 | 0.80 | 0.76 | 0.81 | 3.91 | |
+| macro_standby | 1 | | | 2.80 | | | 2.80 | |
+| slice_wake | 5 | 0.35 | 0.35 | 0.24 | 0.33 | 0.18 | 1.45 | |
+| cell_snm | 200 | 0.17 | 0.17 | 0.16 | 0.16 | 0.17 | 0.83 | |
+| cell_sizes fault, cell_snm | 40 | 0.21 | | | | | 0.21 | |
+| sa_loop | 5 | 0.02 | 0.02 | 0.01 | 0.02 | 0.02 | 0.09 | |
+| total | 1125 | | | | | | 242.67 | 210 |
 
-A second CI run, of commit aa6fddf on the same circuits and decks, gave the same figures, 1272 s of wall time and 157.8 core-minutes with the faults. Its busiest benches were read_timing at 5.60, sa_offset at 20.86 with 4.03 for its fault, and macro_pattern at 14.0 to 15.8 a corner, so the run-to-run spread of the times is some 10 to 35 %. Every bench keeps to its line in both runs. read_timing came down from 12.8 core-minutes in the CI run of commit 94373cd, when a fixed 10 ps step held it over its line (design-failure note 'read_timing over its CPU line'). macro_pattern's own cpu_minutes, ngspice's analysis time alone, are in the table above it.
+DRC, LVS and extraction of the slice took 13 s, 1 s and 1 s of the same run, and the layout fault's LVS 6 s. fagus.toml's spec check took 1716 s and its faults 97 s, and the whole `.ci/run` 30.3 minutes of wall time with 215 user-minutes, 0.3 minutes over the 30-minute aim. The CI run of f062181 on the schematic slice took 149.7 core-minutes and 20.2 minutes. The growth is in the benches that hold the slice: macro_pattern, slice_read and read_timing run 40 to 75 % longer on the extracted slice, against the 10 % that the plan allowed, and read_timing now runs 20 seeds at every corner. Run alone, a slice_read run at tt took 12.7 s on the extracted slice. The extracted netlist is not reduced, so every one of its 239.7 fF is simulated. CI time stands on the pending list until these benches are brought back to their lines.
 
-Every figure above is from the schematic netlists with junction areas on every device and estimated wire loads. The sense slice is not drawn yet, so the rows that the specification sets on the extracted slice (read_25mv, access_time) are measured on its schematic until the layout exists. The sequencer's own energy is not counted yet: macro_pattern prints energy_pj for the macro's transistors on their own supply, and seq_energy_pj will be printed beside it once the routed sequencer is simulated as kit cells (seq_power on the pending list). Until then the figure leaves out the sequencer.
+Every figure above comes from netlists with junction areas on every device. The slice is its extracted netlist in every bench that holds it, and the other blocks keep their schematics with estimated wire loads. The sequencer's own energy is not counted yet: macro_pattern prints energy_pj for the macro's transistors on their own supply, and seq_energy_pj will be printed beside it once the routed sequencer is simulated as kit cells (seq_power on the pending list). Until then the figure leaves out the sequencer.
 
 The macro_pattern host pins (clock, reset, sleep, request, address and data) come from a d_source file as digital events, because they feed nothing but the sequencer's logic in d_cosim. Every analog phase still leaves the sequencer's bridges through 1 kohm with 100 ps edges into the phase drivers.
 
