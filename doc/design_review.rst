@@ -157,7 +157,7 @@ The fourth review read the macro that met every binding row on the schematic sli
      - With the configurations run one after the other, the extracted slice slowing every bench that holds it, and the new benches, CI passes 30 minutes on 8 cores.
      - serious
      - macro_pattern was timed at tt on the extracted slice before the other benches moved onto it. Each bench that holds the slice keeps about 10 % of growth, slice_offset is budgeted from sa_offset's time, and sense_slice.toml runs beside fagus.toml, so that its single-thread DRC, LVS and extraction overlap the macro's benches.
-     - The CI run of commit a7e0b64 and the README's CPU table. macro_pattern at tt on the extracted slice printed 13.3 to 15.0 CPU minutes when timed alone, but in CI the benches that hold the slice grew 40 to 75 %, and .ci/run took 30.3 minutes with 242.7 core-minutes, so this case stands on the pending list (ci_time)
+     - The CI run of commit a7e0b64 and the README's CPU table. macro_pattern at tt on the extracted slice printed 13.3 to 15.0 CPU minutes when timed alone, but in CI the benches that hold the slice grew 40 to 75 %, and .ci/run took 30.3 minutes with 242.7 core-minutes, then 33.7 minutes with 266.7 in the CI run of f8a749e, so this case stands on the pending list (ci_time)
    * - U2
      - sel[0] and bias_en reset high and map to dfstp, whose clock-to-Q at ss_n40C_1v60 is about twice dfrtp's, so the column-0 select can reach the bitlines after the word line.
      - serious
@@ -167,7 +167,7 @@ The fourth review read the macro that met every binding row on the schematic sli
      - slice_offset is a sigma row, so a systematic offset from the layout passes every row up to about 18 mV.
      - serious
      - A project row slice_offset_band holds the mean plus and minus three sigma of the extracted slice's offset between -12 and 12 mV, and the nominal offsets of the extracted and the schematic slice are printed side by side (slice_offset_nominal, slice_offset_schematic).
-     - slice_offset in the CI run of commit a7e0b64: the nominal offset is -1.24 to -1.84 mV on the extracted slice against -0.04 to 0.06 mV on the schematic slice, and the band misses at ss_cold (-13.57 mV) because the drawn output wiring lowers the preamplifier's gain at sense enable (note 'Slice offset: preamplifier gain lost to the drawn output wiring'). The row stands on the pending list
+     - slice_offset in the CI runs of commits a7e0b64 and f8a749e: the nominal offset is -1.24 to -1.84 mV on the extracted slice against -0.04 to 0.06 mV on the schematic slice, and in the CI run of f8a749e the band misses at fs_hot (-13.42 mV) and ss_cold (-13.41 mV) because the drawn output wiring lowers the preamplifier's gain at sense enable (note 'Slice offset: preamplifier gain lost to the drawn output wiring'). The row stands on the pending list
    * - U4
      - Most of the access time is the period and the sequencer delay that model and transistors share, so neither model figure can fail, and the auto-zero fault moves neither.
      - serious

@@ -7,7 +7,7 @@ amplifier's schematic in sa_offset. The nominal offset is -1.24 mV at tt and
 -1.74 mV at ss_cold, against 0.02 and -0.04 mV for the schematic slice in the
 same deck. With ``signoff run signoff/sense_slice.toml``, slice_offset at tt
 and slice_offset_corners are met, and the project row slice_offset_band misses
-at ss_cold with a mean minus 3 sigma of -13.57 mV against -12 mV.
+at ss_cold with a mean minus 3 sigma of -13.57 mV against -12 mV. With the read window remade on the extracted slice (CI run of commit f8a749e) the sigma at ss_cold is 3.92 mV and the band misses at fs_hot (-13.42 mV) and ss_cold (-13.41 mV).
 
 Cause
 -----

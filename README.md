@@ -18,7 +18,7 @@ RDY <-----                                       v                              
 Results
 -------
 
-Figures from `signoff run` on signoff/fagus.toml and signoff/sense_slice.toml in the CI run of commit a7e0b64 (`.ci/run` on a clean clone beside a copy of the shared folder, 8 cores, 30.3 minutes of wall time), at the five corners of the specification unless a row names fewer. Worst is the worst corner, or the worst sample where the row takes each sample.
+Figures from `signoff run` on signoff/fagus.toml and signoff/sense_slice.toml in the CI run of commit f8a749e (`.ci/run` on a clean clone beside a copy of the shared folder, 8 cores, 33.7 minutes of wall time; the run of a7e0b64 before it, with the read window not yet remade, took 30.3 minutes), at the five corners of the specification unless a row names fewer. Worst is the worst corner, or the worst sample where the row takes each sample.
 
 The drawn slice's extracted netlist (C only) replaces the slice in macro_pattern, macro_standby, slice_read, slice_wake, read_timing and phase_timing, while the array, decoder, read timer, phase drivers and bias stay schematic. signoff labels such a row "on the schematic" because the bench holds schematic cells beside the extracted slice. sa_offset and sa_loop run the amplifier's schematic, as the specification sets its offset on the schematic.
 
@@ -32,10 +32,10 @@ The drawn slice's extracted netlist (C only) replaces the slice in macro_pattern
 | read_split at sense enable | at most 25 mV | 24.73 mV (fs_hot, sample 13) | 23.62 to 24.73 mV | met, extracted slice |
 | sa_offset after compensation, sigma of 40 seeds | at most 4 mV | 2.18 mV (ss_cold) | 1.41 to 2.18 mV | met, schematic |
 | sa_offset_tt, the same at tt alone, for the auto-zero fault (project row) | at most 4 mV | 1.41 mV | | met, schematic |
-| sa_offset_raw before compensation, sigma of 40 seeds | stretch | 10.53 mV (ss_cold) | 8.51 to 10.53 mV | measured, schematic |
+| sa_offset_raw before compensation, sigma of 40 seeds | stretch | 10.51 mV (ss_cold) | 8.51 to 10.51 mV | measured, schematic |
 | slice_offset after compensation, sigma of 40 seeds at tt (sense_slice.toml) | at most 4 mV | 2.70 mV | | met, extracted slice |
-| slice_offset_corners, the same at tt, ss_cold and fs_hot (project row) | at most 4 mV | 3.96 mV (ss_cold) | 2.70 to 3.96 mV | met, extracted slice |
-| slice_offset_band, mean plus and minus 3 sigma (project row) | -12 to 12 mV | -13.57 mV (ss_cold) | -13.57 to 10.21 mV | missed at ss_cold; pending (note 'Slice offset: preamplifier gain lost to the drawn output wiring') |
+| slice_offset_corners, the same at tt, ss_cold and fs_hot (project row) | at most 4 mV | 3.92 mV (ss_cold) | 2.70 to 3.92 mV | met, extracted slice |
+| slice_offset_band, mean plus and minus 3 sigma (project row) | -12 to 12 mV | -13.42 mV (fs_hot) | -13.42 to 10.08 mV; -13.41 mV at ss_cold | missed at fs_hot and ss_cold; pending (note 'Slice offset: preamplifier gain lost to the drawn output wiring') |
 | slice_offset_nominal, mismatch off | stretch | -1.24 mV at tt | -1.84 to -1.24 mV | measured, extracted slice |
 | slice_offset_schematic, the same deck on the schematic slice | stretch | 0.02 mV at tt | -0.04 to 0.06 mV | measured, schematic |
 | autozero_stability, phase margin | at least 60 deg | 92.2 deg (sf_cold) | 92.2 to 97.3 deg | met |
@@ -63,17 +63,17 @@ The drawn slice's extracted netlist (C only) replaces the slice in macro_pattern
 
 The sequencer rows and model_agreement have no bench yet and stand on the pending list.
 
-All three faults are caught in that run. The auto-zero switch gate on the wrong phase (tests/faults/autozero_phase.patch) gave 8.51 mV on sa_offset_tt against 4 mV. The pull-downs drawn with the pass gates' long channel and the pass gates at the minimum length (tests/faults/cell_sizes.patch) gave 57.5 mV on read_snm_tt against 60 mV, a narrow catch that any change to the cell must recheck. The preamplifier input finger drawn without its poly contact (tests/faults/preamp_contact.patch) failed lvs of sense_slice, with one more nfet and one more net in the layout. The lowest retention samples at the other corners are ss_cold 1.118 V, ff_hot 0.877 V, sf_cold 1.063 V and fs_hot 0.910 V. The spread and its long upper tail come from the floating bitline of the ramp method (note 'Bitcell retention on the slow ramp').
+All three faults are caught in that run. The auto-zero switch gate on the wrong phase (tests/faults/autozero_phase.patch) gave 8.50 mV on sa_offset_tt against 4 mV. The pull-downs drawn with the pass gates' long channel and the pass gates at the minimum length (tests/faults/cell_sizes.patch) gave 57.5 mV on read_snm_tt against 60 mV, a narrow catch that any change to the cell must recheck. The preamplifier input finger drawn without its poly contact (tests/faults/preamp_contact.patch) failed lvs of sense_slice, with one more nfet and one more net in the layout. The lowest retention samples at the other corners are ss_cold 1.118 V, ff_hot 0.877 V, sf_cold 1.063 V and fs_hot 0.910 V. The spread and its long upper tail come from the floating bitline of the ramp method (note 'Bitcell retention on the slow ramp').
 
 macro_pattern in that run, per corner: 512 correct bits, 132 reads, and
 
 | Corner | access_ns | energy_pj | CPU minutes |
 |---|---|---|---|
-| tt | 4.20 | 3.964 | 20.6 |
-| ss_cold | 4.63 | 3.118 | 20.1 |
-| ff_hot | 4.03 | 5.160 | 19.7 |
-| sf_cold | 4.43 | 3.038 | 21.5 |
-| fs_hot | 4.48 | 3.334 | 20.0 |
+| tt | 4.20 | 3.964 | 22.0 |
+| ss_cold | 4.63 | 3.118 | 21.5 |
+| ff_hot | 4.03 | 5.160 | 21.5 |
+| sf_cold | 4.43 | 3.038 | 22.9 |
+| fs_hot | 4.48 | 3.334 | 21.2 |
 
 The CPU minutes are ngspice's own total analysis time of each run (`rusage all`), in a CI run that kept ten simulations on eight cores for its first eight minutes. With three other simulations on the machine, `signoff sim signoff/fagus.toml macro_pattern --corner tt -j 1` on the same circuit printed 15.0 CPU minutes, and an earlier drawing of the slice run alone printed 13.3, against 14.6 on the schematic slice in the CI run of f062181. The bench's time-out is 100 minutes. The deck's solver options were chosen on a short march against ngspice's default tolerances (design-failure note 'Macro pattern run time').
 
@@ -91,7 +91,7 @@ The figures that moved between the schematic slice with its estimated loads and 
 | energy_slice_pj at tt, four slices | 1.463 (earlier amplifier) | 2.208 | macro_pattern at tt; schematic from the CI run of f062181 |
 | amp_energy_fj at tt, one slice | 381 | 561 | slice_read, 40 seeds |
 | normal_split_mv at tt, nominal | 310.7 | 180.4 | read_timing --samples 0 |
-| offset sigma at tt / ss_cold, 40 seeds | 1.41 / 2.18 (sa_offset) | 2.70 / 3.96 (slice_offset) | CI run of a7e0b64 |
+| offset sigma at tt / ss_cold, 40 seeds | 1.41 / 2.18 (sa_offset) | 2.70 / 3.92 (slice_offset) | CI run of f8a749e |
 | nominal offset at tt / ss_cold | 0.02 / -0.04 | -1.24 / -1.74 | slice_offset, mismatch off |
 | preamplifier gain at sense enable, ss_cold | 3.47 | 2.03 | probe of the nominal slice_offset deck |
 
@@ -203,26 +203,26 @@ The largest term at every corner is the StrongARM's cross-coupled nmos pair, wit
 CPU of each bench
 -----------------
 
-Core-minutes in the CI run of commit a7e0b64, by corner, from `python3 -m meas.bench_cpu build/signoff/fagus/spec tt ss_cold ff_hot sf_cold fs_hot` and the same on build/signoff/sense_slice/spec. Every deck ends with ngspice's `rusage`, and each run's time is the elapsed time that ngspice printed last, with one run a core. The faults' runs are summed the same way from build/signoff/NAME/faults/FAULT/run/spec. sense_slice.toml runs beside fagus.toml with two cores, so for its first eight minutes ten simulations share the eight cores and every elapsed time in that stretch is inflated by about a quarter. The plan's lines are those for the extracted slice.
+Core-minutes in the CI run of commit f8a749e, by corner, from `python3 -m meas.bench_cpu build/signoff/fagus/spec tt ss_cold ff_hot sf_cold fs_hot` and the same on build/signoff/sense_slice/spec. Every deck ends with ngspice's `rusage`, and each run's time is the elapsed time that ngspice printed last, with one run a core. The faults' runs are summed the same way from build/signoff/NAME/faults/FAULT/run/spec. sense_slice.toml runs beside fagus.toml with two cores, so for its first eight minutes ten simulations share the eight cores and every elapsed time in that stretch is inflated by about a quarter. The plan's lines are those for the extracted slice.
 
 | Bench | Runs | tt | ss_cold | ff_hot | sf_cold | fs_hot | Total | Plan line |
 |---|---|---|---|---|---|---|---|---|
-| macro_pattern | 5 | 20.95 | 20.38 | 20.05 | 21.86 | 20.40 | 103.63 | 80, at most 16 a corner |
-| slice_read | 200 | 16.60 | 15.29 | 12.90 | 10.98 | 11.05 | 66.82 | 42 |
-| sa_offset | 200 | 4.53 | 4.84 | 5.53 | 5.48 | 4.25 | 24.63 | 28 with its fault |
-| autozero_phase fault, sa_offset | 40 | 6.09 | | | | | 6.09 | |
-| slice_offset (sense_slice.toml) | 123 | 4.70 | 4.77 | | | 4.62 | 14.09 | 15 |
-| read_timing | 101 | 2.34 | 2.54 | 1.98 | 2.30 | 2.11 | 11.29 | 9 |
-| cell_srrv | 200 | 1.36 | 1.41 | 1.30 | 1.36 | 1.39 | 6.82 | 16 for these seven, DRC, LVS, extraction and the other faults |
-| phase_timing | 5 | 0.75 | 0.80 | 0.80 | 0.76 | 0.81 | 3.91 | |
-| macro_standby | 1 | | | 2.80 | | | 2.80 | |
-| slice_wake | 5 | 0.35 | 0.35 | 0.24 | 0.33 | 0.18 | 1.45 | |
-| cell_snm | 200 | 0.17 | 0.17 | 0.16 | 0.16 | 0.17 | 0.83 | |
-| cell_sizes fault, cell_snm | 40 | 0.21 | | | | | 0.21 | |
-| sa_loop | 5 | 0.02 | 0.02 | 0.01 | 0.02 | 0.02 | 0.09 | |
-| total | 1125 | | | | | | 242.67 | 210 |
+| macro_pattern | 5 | 22.39 | 21.84 | 21.93 | 23.23 | 21.65 | 111.04 | 80, at most 16 a corner |
+| slice_read | 200 | 16.80 | 13.93 | 15.14 | 15.48 | 11.57 | 72.93 | 42 |
+| sa_offset | 200 | 5.25 | 5.41 | 6.30 | 5.25 | 5.90 | 28.11 | 28 with its fault |
+| autozero_phase fault, sa_offset | 40 | 9.78 | | | | | 9.78 | |
+| slice_offset (sense_slice.toml) | 123 | 4.89 | 4.74 | | | 4.85 | 14.48 | 15 |
+| read_timing | 101 | 2.39 | 2.52 | 2.26 | 2.69 | 2.16 | 12.00 | 9 |
+| cell_srrv | 200 | 1.79 | 1.95 | 2.22 | 1.76 | 1.38 | 9.10 | 16 for these seven, DRC, LVS, extraction and the other faults |
+| phase_timing | 5 | 0.79 | 0.79 | 0.71 | 0.63 | 0.78 | 3.71 | |
+| macro_standby | 1 | | | 2.60 | | | 2.60 | |
+| slice_wake | 5 | 0.32 | 0.31 | 0.21 | 0.31 | 0.26 | 1.40 | |
+| cell_snm | 200 | 0.32 | 0.19 | 0.20 | 0.22 | 0.17 | 1.10 | |
+| cell_sizes fault, cell_snm | 40 | 0.24 | | | | | 0.24 | |
+| sa_loop | 5 | 0.05 | 0.03 | 0.02 | 0.04 | 0.02 | 0.16 | |
+| total | 1125 | | | | | | 266.65 | 210 |
 
-DRC, LVS and extraction of the slice took 13 s, 1 s and 1 s of the same run, and the layout fault's LVS 6 s. fagus.toml's spec check took 1716 s and its faults 97 s, and the whole `.ci/run` 30.3 minutes of wall time with 215 user-minutes, 0.3 minutes over the 30-minute aim. The CI run of f062181 on the schematic slice took 149.7 core-minutes and 20.2 minutes. The growth is in the benches that hold the slice: macro_pattern, slice_read and read_timing run 40 to 75 % longer on the extracted slice, against the 10 % that the plan allowed, and read_timing now runs 20 seeds at every corner. Run alone, a slice_read run at tt took 12.7 s on the extracted slice. The extracted netlist is not reduced, so every one of its 239.7 fF is simulated. CI time stands on the pending list until these benches are brought back to their lines.
+DRC, LVS and extraction of the slice took 20 s, 1 s and 1 s of the same run, and the layout fault's LVS 5 s. fagus.toml's spec check took 1862 s and its faults 156 s, and the whole `.ci/run` 33.7 minutes of wall time. The run of a7e0b64, on the same circuits with the older read window, took 30.3 minutes and 242.7 core-minutes, so the spread from run to run on this machine is again some 10 %. The CI run of f062181 on the schematic slice took 149.7 core-minutes and 20.2 minutes. The growth is in the benches that hold the slice: macro_pattern, slice_read and read_timing run 50 to 90 % longer on the extracted slice, against the 10 % that the plan allowed, and read_timing now runs 20 seeds at every corner. A nominal slice_read run at tt took 12.7 s of wall time on the idle machine. The extracted netlist is not reduced, so every one of its 239.7 fF is simulated. CI time stands on the pending list until these benches are brought back to their lines.
 
 Every figure above comes from netlists with junction areas on every device. The slice is its extracted netlist in every bench that holds it, and the other blocks keep their schematics with estimated wire loads. The sequencer's own energy is not counted yet: macro_pattern prints energy_pj for the macro's transistors on their own supply, and seq_energy_pj will be printed beside it once the routed sequencer is simulated as kit cells (seq_power on the pending list). Until then the figure leaves out the sequencer.
 
