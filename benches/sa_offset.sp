@@ -1,6 +1,9 @@
 sense amplifier offset, trim search on the data-line split over a whole frame
-.param split=0.02 kcell=5 azhold=0 vcm=1.2
+.param split=0.02 kcell=5 vcm=1.2
 .param s=8.8n edge=80p ph=1.4n tsae=3.4n
+.csparam s={s}
+.csparam edge={edge}
+.csparam ph={ph}
 
 * read word line against sense enable at half supply, from read_timing at this corner (tt here)
 .param wl_r10=-1419p wl_r50=-1339p wl_r90=-1209p wl_f90=-1046p wl_f50=-986p wl_f10=-933p
@@ -42,7 +45,7 @@ fcellb_couple blb0 0 vreadb {-max(split,0)*kcell}
 
 * phases: write a 1 to column 1 in the frame before s, then read column 0
 * the auto-zero of the frame before the write closes at 0.2 ns
-vaz az_s 0 pwl(0 {vdd} 0.2n {vdd} {0.2n+edge} {azhold*vdd} {s+ph} {azhold*vdd} {s+ph+edge} {vdd})
+vaz az_s 0 pwl(0 {vdd} 0.2n {vdd} {0.2n+edge} 0 {s+ph} 0 {s+ph+edge} {vdd})
 vpre pre_s 0 pwl(0 0 {s-8n+ph} 0 {s-8n+ph+edge} {vdd} {s-4n+ph} {vdd} {s-4n+ph+edge} 0 {s+ph} 0 {s+ph+edge} {vdd})
 vwde wde_s 0 pwl(0 0 {s-8n+ph} 0 {s-8n+ph+edge} {vdd} {s-4n+ph} {vdd} {s-4n+ph+edge} 0)
 viso iso_s 0 pwl(0 0 {s-8n+ph} 0 {s-8n+ph+edge} {vdd} {s-2n+ph} {vdd} {s-2n+ph+edge} 0)
@@ -169,6 +172,10 @@ set tail = "$&iamp"
 set kcell = "$&kcellv"
 alterparam vcm = $vaz
 alterparam kcell = $kcell
+reset
+
+* the searches set the split by altering the cell sources in place, without a reset, since
+* re-expanding the netlist took most of each step's time
 
 * search with auto-zero; the split that decides is the mean of the data-line splits of the last
 * runs on either side, and an end that never moved means no flip inside the range
@@ -179,8 +186,18 @@ set dhi = 1e99
 repeat 9
   let m = ($lo + $hi)/2
   set mid = "$&m"
-  alterparam split = $mid
-  reset
+  let drive = abs(m) * $kcell
+  if m > 0
+    alter @fcell[gain] = 0
+    alter @fcell_couple[gain] = 0
+    alter @fcellb[gain] = $&drive
+    alter @fcellb_couple[gain] = -$&drive
+  else
+    alter @fcell[gain] = $&drive
+    alter @fcell_couple[gain] = -$&drive
+    alter @fcellb[gain] = 0
+    alter @fcellb_couple[gain] = 0
+  end
   tran 50p 13.2n
   let qv = 1e99
   let dv = 1e99
@@ -236,7 +253,17 @@ set vth_sa = "$&vth_sa"
 set vth_sw = "$&vth_sw"
 
 * search with auto-zero held open, inputs reset to the auto-zero point
-alterparam azhold = 1
+let hold = vector(10)
+let hold[1] = supplyv
+let hold[2] = 0.2n
+let hold[3] = supplyv
+let hold[4] = 0.2n + edge
+let hold[5] = supplyv
+let hold[6] = s + ph
+let hold[7] = supplyv
+let hold[8] = s + ph + edge
+let hold[9] = supplyv
+alter @vaz[pwl] = [ $&hold ]
 set lo = -0.08
 set hi = 0.08
 set dlo = 1e99
@@ -244,8 +271,18 @@ set dhi = 1e99
 repeat 8
   let m = ($lo + $hi)/2
   set mid = "$&m"
-  alterparam split = $mid
-  reset
+  let drive = abs(m) * $kcell
+  if m > 0
+    alter @fcell[gain] = 0
+    alter @fcell_couple[gain] = 0
+    alter @fcellb[gain] = $&drive
+    alter @fcellb_couple[gain] = -$&drive
+  else
+    alter @fcell[gain] = $&drive
+    alter @fcell_couple[gain] = -$&drive
+    alter @fcellb[gain] = 0
+    alter @fcellb_couple[gain] = 0
+  end
   tran 50p 13.2n
   let qv = 1e99
   let dv = 1e99

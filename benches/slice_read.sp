@@ -3,12 +3,19 @@ slice_read: one sense slice on 16-cell columns reads a 25 mV split after a write
 .include benches/slice_columns.spice
 
 * height of the short read pulse on the word line, set by the split search
-.param peak1=1.0 peak0=1.0
+.param peak1=0.95 peak0=0.95
 .param edge=0.1n hold=0.2n
+.csparam edge={edge}
+.csparam hold={hold}
 
 * frames: write 1 to column 0, read it, write 0 to column 1, read it
 .param s1=9n s2=17n s3=25n s4=33n
 .param late=1.4n
+.csparam s1={s1}
+.csparam s2={s2}
+.csparam s3={s3}
+.csparam s4={s4}
+.csparam late={late}
 .csparam half={vdd/2}
 .csparam top={vdd}
 
@@ -105,16 +112,52 @@ let peak = vector(2)
 let split = vector(2)
 let peak_old = vector(2)
 let split_old = vector(2)
-let peak[0] = 1.0
-let peak[1] = 1.0
+let peak[0] = 0.95
+let peak[1] = 0.95
+
+* word line of the tested row, as the pwl above, for the pulse heights set below
+let wl = vector(34)
+let wl[0] = 0
+let wl[1] = 0
+let wl[2] = s1 + late + 0.3n
+let wl[3] = 0
+let wl[4] = s1 + late + 0.3n + edge
+let wl[5] = top
+let wl[6] = s1 + late + 2.2n
+let wl[7] = top
+let wl[8] = s1 + late + 2.2n + edge
+let wl[9] = 0
+let wl[10] = s2 + late + 2n - 2 * edge - hold
+let wl[11] = 0
+let wl[12] = s2 + late + 2n - edge - hold
+let wl[14] = s2 + late + 2n - edge
+let wl[16] = s2 + late + 2n
+let wl[17] = 0
+let wl[18] = s3 + late + 0.3n
+let wl[19] = 0
+let wl[20] = s3 + late + 0.3n + edge
+let wl[21] = top
+let wl[22] = s3 + late + 2.2n
+let wl[23] = top
+let wl[24] = s3 + late + 2.2n + edge
+let wl[25] = 0
+let wl[26] = s4 + late + 2n - 2 * edge - hold
+let wl[27] = 0
+let wl[28] = s4 + late + 2n - edge - hold
+let wl[30] = s4 + late + 2n - edge
+let wl[32] = s4 + late + 2n
+let wl[33] = 0
+
 let done = 0
 let pass = 0
 while pass lt 8
-  let peak_one = peak[0]
-  let peak_zero = peak[1]
-  alterparam peak1 = $&peak_one
-  alterparam peak0 = $&peak_zero
-  reset
+  * the source is altered in place, without a reset, so the die and the
+  * expanded netlist are kept from pass to pass
+  let wl[13] = peak[0]
+  let wl[15] = peak[0]
+  let wl[29] = peak[1]
+  let wl[31] = peak[1]
+  alter @vwl[pwl] = [ $&wl ]
   tran 50p 42n
   meas tran t_sae1 when v(sae)=$&half rise=1
   meas tran t_sae0 when v(sae)=$&half rise=2
@@ -124,6 +167,18 @@ while pass lt 8
   meas tran split0 find diff0 at=t_sae0
   let split[0] = split1
   let split[1] = split0
+
+  * first step from a slope of sqrt(split) against pulse height: 0.38 per volt
+  * at 27 C, 0.45 to 0.48 at -40 C and 0.30 to 0.32 at 125 C in the CI run of
+  * 0a5b7fc, so a second pass lands within the tolerance at most corners
+  if pass = 0
+    let celsius = @rwl[temp]
+    if celsius lt 27
+      let first_slope = 0.38 + (27 - celsius) * 1.27e-3
+    else
+      let first_slope = 0.38 - (celsius - 27) * 0.72e-3
+    end
+  end
   if abs(split[0] - target) lt 0.8e-3 & abs(split[1] - target) lt 0.8e-3
     let done = 1
     break
@@ -133,7 +188,7 @@ while pass lt 8
   while index lt 2
     let root = sqrt(abs(split[index]))
     if pass = 0
-      let next[index] = peak[index] + 0.15
+      let next[index] = peak[index] + (sqrt(target) - root) / first_slope
     else
       let slope = (root - sqrt(abs(split_old[index]))) / (peak[index] - peak_old[index] + 1e-9)
       if slope gt 1e-3
