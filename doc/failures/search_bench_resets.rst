@@ -12,7 +12,7 @@ parameters. The die is kept, but the time is spent. sa_offset's eighteen
 transients of 13.2 ns take about 0.4 s each, so its resets held most of a run.
 
 slice_read also took three passes at every corner in the CI run of 0a5b7fc
-(fs_hot seven of 40 seeds in one), because its first step was a fixed 0.15 V
+(but seven of 40 seeds at fs_hot, which took one), because its first step was a fixed 0.15 V
 on the pulse height before the secant could start.
 
 Fix
