@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all macro test pytest signoff pending generated clean python runtime-study residue-study read-window
+.PHONY: all macro test pytest signoff pending generated clean python runtime-study residue-study read-window datasheet-plots
 
 all: seq_cosim layout
 
@@ -54,6 +54,12 @@ residue-study: all python
 # read word line of each corner for sa_offset, from nominal read_timing runs
 read-window: all
 	$(PYTHON) scripts/gen_read_window.py
+
+# the datasheet's curves from the last signoff run on fagus.toml, committed beside this target
+REPORT ?= build/signoff/fagus
+datasheet-plots: python
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
+	$(PYTHON) scripts/plot_datasheet.py $(REPORT) doc
 
 # typed-out netlists and stimuli, committed beside their generators
 generated:
