@@ -682,7 +682,7 @@ read_energy is set at tt alone, so the 3.984 pJ at ff_hot_passives_high, like ff
 Offset with the read word line
 ------------------------------
 
-sa_offset later took the split with the shape of a normal read, from the read word line of each corner (README, section 'Sense amplifier offset'). `make read-window` added the four crossings to its table from nominal read_timing runs through the crossings' configuration, and the new deck was run once a crossing with 40 seeds by
+sa_offset later took the split with the shape of a normal read, from the read word line of each corner (reference note 'Sense amplifier offset'). `make read-window` added the four crossings to its table from nominal read_timing runs through the crossings' configuration, and the new deck was run once a crossing with 40 seeds by
 
 .. code-block:: sh
 
