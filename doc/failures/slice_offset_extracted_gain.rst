@@ -48,6 +48,35 @@ about 5 um. Moving both risers 0.5 um outward cut the input coupling from 0.90
 to 0.77 fF but put them beside the plate risers, and the totals rose from 7.10
 and 7.40 fF to 7.20 and 7.51 fF, so that drawing was not kept.
 
+Centring the mean
+-----------------
+
+The nominal offset (-1.24 mV at tt, -1.74 at ss_cold, -1.84 at fs_hot) is a
+systematic offset of the drawing. Copies of the nominal tt deck with chosen
+groups of the extracted capacitors replaced by the mean of each capacitor and
+its mirror image (in_p with in_n, out_p with out_n, plate_p with plate_n, s_a
+with s_b, sx_a with sx_b, dl with dlb, bl with blb) gave 0.02 mV with every
+group averaged and 0.17 mV with the amplifier's alone, so it comes from the
+amplifier's wiring. Its largest term is the load of the preamplifier outputs
+to vss, 2.56 fF on out_p and 2.28 fF on out_n, because out_p joins the outer
+fingers of the StrongARM pair by a met1 line across the pair. 0.1 fF more from
+out_n to vss moved the offset by +0.31 mV and 0.1 fF more on out_p by
+-0.31 mV, while 0.1 fF between the two outputs moved nothing.
+
+Two met2 stubs of out_n on the vss rails beside its riser (2.0 and 1.0 um)
+brought out_n to 2.58 fF to vss. DRC and LVS passed, and the nominal offset
+became 0.26 mV at tt, 0.07 mV at ss_cold and 0.02 mV at fs_hot. Forty seeds
+of ``signoff sim signoff/sense_slice.toml slice_offset --corner
+tt,ss_cold,fs_hot --samples 40`` moved every sample by +1.57 to +1.85 mV on
+average (correlation 0.997 or more with the same seeds before), but the sigma
+grew from 2.70 to 2.74 mV at tt, from 3.92 to 4.01 mV at ss_cold and from
+3.91 to 3.96 mV at fs_hot. slice_offset_corners then missed at ss_cold, and
+the band missed on the other side (mean plus 3 sigma 12.22 mV at ss_cold and
+12.02 mV at fs_hot). The stubs were not kept. With a sigma of 3.92 mV at
+ss_cold, the band holds only for a mean within 0.24 mV of zero, so the band
+needs the sigma to fall, which is the preamplifier's gain at sense enable
+again.
+
 What is left
 ------------
 
