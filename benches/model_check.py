@@ -2,9 +2,9 @@
 
 Both decks hold benches/model_check_path.spice, whose sense slice is the first instance that
 draws mismatch, so the seed is the same die in each. The first deck gives the model's parameters
-(a read of 0, the offset search on column 1 and the preamplifier's noise), the model runs in
-Icarus with them, and the second deck reads a 1 from the clock edge to q for the comparison.
-The model then reads a million random words at the specification's 25 mV split.
+(a read of 0, the offset search on column 1 and the preamplifier's noise). The model then reads
+a 1 in Icarus and a million random words at the specification's 25 mV split, and the second
+deck reads the same 1 on the transistors, from the clock edge to q.
 """
 
 import os

@@ -27,6 +27,12 @@ def test_figures_and_runs_of_a_parameter_log():
     assert check.figures(PARAMS, "noise", check.NOISE)["amplifying_uv"] == 2167.17
 
 
+def test_figures_of_a_read_log():
+    read1 = check.figures((CASES / "model_check_read.log").read_text(), "read1", check.READ1)
+    assert read1["access_ns"] == pytest.approx(read1["sae_ns"] + read1["sae_to_q_ns"], abs=1e-4)
+    assert read1["split_mv"] > 0
+
+
 def test_garbled_log_fails():
     text = (CASES / "model_check_garbled.log").read_text()
     with pytest.raises(check.ModelCheckError):
