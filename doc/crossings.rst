@@ -863,7 +863,82 @@ Core-seconds of each bench at each crossing, as the sum over its runs of the tim
 
 The short benches took 83.4 core-minutes over the four crossings, and the two macro runs 29.2 minutes of wall time, one core each.
 
-Not run
--------
+Drawn slice and model
+---------------------
 
-The drawn slice (slice_offset), the model (model_check) and the sequencer's kit-cell runs (seq_power) do not exist yet, so they have not been run at the crossings. They stand on the pending list as the row crossings.
+slice_offset (the extracted slice in sense_slice.toml) and model_check (the read model on the read-path netlist of the extracted slice) were run at the four crossings at commit dfdcc72, after the slice was drawn and the searches stopped re-expanding their netlists, by
+
+.. code-block:: sh
+
+   signoff sim signoff/crossings/slice_crossings.toml slice_offset --corner C --samples 40 -j 2
+   signoff sim signoff/crossings/slice_crossings.toml slice_offset --corner C --samples 0 -j 2
+   signoff sim signoff/crossings/crossings.toml model_check --corner C --samples 2 -j 2
+
+signoff/crossings/slice_crossings.toml includes signoff/sense_slice.toml and the same four corners, which both crossings configurations take from signoff/crossings/corners.toml. Each crossing's 40 slice_offset runs took 133 to 157 s of wall time on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - slice_offset sigma, mV
+     - Mean, mV
+     - Mean minus and plus 3 sigma, mV
+     - Nominal, extracted / schematic, mV
+   * - ff_hot_low_supply
+     - 3.43
+     - -1.43
+     - -11.73 / 8.87
+     - -1.56 / 0.10
+   * - ss_cold_high_supply
+     - 2.22
+     - -1.02
+     - -7.70 / 5.65
+     - -1.09 / 0.03
+   * - ss_cold_passives_low
+     - 3.85
+     - -1.55
+     - -13.11 / 10.01
+     - -1.58 / -0.03
+   * - ff_hot_passives_high
+     - 2.43
+     - -1.17
+     - -8.45 / 6.12
+     - -1.16 / 0.04
+
+The sigma holds 4 mV at every crossing. The band row misses at ss_cold_passives_low, as it does at ss_cold and fs_hot, since the sigma there is as high as at ss_cold and the drawing's systematic offset shifts the mean by about -1.5 mV (note 'Slice offset: preamplifier gain lost to the drawn output wiring').
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, sample
+     - access_error_pct
+     - sae_to_q_error_pct
+     - split_1e6_mv
+     - Die offset, mV
+     - Model access, ns
+   * - ff_hot_low_supply, 1 / 2
+     - 0.97 / 1.12
+     - 5.98 / 6.74
+     - 12.02 / 8.41
+     - -4.91 / -1.32
+     - 4.232 / 4.245
+   * - ss_cold_high_supply, 1 / 2
+     - 0.21 / 0.18
+     - 1.45 / 1.22
+     - 8.75 / 5.81
+     - -3.84 / -0.94
+     - 4.117 / 4.127
+   * - ss_cold_passives_low, 1 / 2
+     - 0.86 / 1.04
+     - 3.92 / 4.67
+     - 12.10 / 6.66
+     - -5.98 / -0.71
+     - 4.591 / 4.531
+   * - ff_hot_passives_high, 1 / 2
+     - 0.87 / 0.71
+     - 7.01 / 5.65
+     - 10.05 / 7.78
+     - -3.71 / -1.45
+     - 4.007 / 4.005
+
+model_agreement and sae_to_q_error hold at every crossing, and no record of a million reads at 25 mV had a failure.
