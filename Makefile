@@ -4,7 +4,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: all macro test pytest signoff pending generated clean python runtime-study residue-study read-window datasheet-plots
 
-all: seq_cosim layout
+all: seq_cosim seq_bench layout
 
 include mk/rtl.mk
 include mk/layout.mk
