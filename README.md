@@ -103,10 +103,10 @@ Reference notes
 | Note | Contents |
 |---|---|
 | doc/datasheet.rst | pins, timing, operation, results by corner and the main curves |
-| doc/read_energy.rst | the read energy by block against the plan's budget, and the cuts behind it |
-| doc/sense_amp_offset.rst | how sa_offset applies the read, the split shapes, and the offset residue by device group |
+| doc/read_energy.md | the read energy by block against the plan's budget, and the cuts behind it |
+| doc/sense_amp_offset.md | how sa_offset applies the read, the split shapes, and the offset residue by device group |
 | doc/sense_slice_layout.rst | the drawn slice's floorplan, matching, ports and extracted wiring |
-| doc/bench_cpu.rst | each bench's core-minutes by corner against the plan's lines |
+| doc/bench_cpu.md | each bench's core-minutes by corner against the plan's lines |
 | doc/crossings.rst | the shortest benches at the four corner crossings |
 | doc/design_review.rst | the design review table |
 | doc/failures/ | one note for each design failure, with its cause and fix |
