@@ -8,6 +8,7 @@ all: seq_cosim layout
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # python packages that the measurements and tests import
 python: build/python.stamp
@@ -60,6 +61,7 @@ generated:
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_pattern.py
 	$(PYTHON) scripts/gen_columns.py
+	$(PYTHON) scripts/gen_output_loads.py
 
 clean:
 	rm -rf build

@@ -863,7 +863,39 @@ Core-seconds of each bench at each crossing, as the sum over its runs of the tim
 
 The short benches took 83.4 core-minutes over the four crossings, and the two macro runs 29.2 minutes of wall time, one core each.
 
+Sequencer
+---------
+
+seq_power, the routed sequencer as the kit's cells (reference note 'Sequencer flow and transistor run'), was run once a crossing by
+
+.. code-block:: sh
+
+   signoff sim signoff/crossings/crossings.toml seq_power --corner CROSSING --out build/runs/seq_power_CROSSING
+
+on the routed netlist that ``make seq-flow`` builds from the same tree. The sequencer holds no kit resistor or capacitor that its delay depends on, so ss_cold_passives_low repeats ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Slowest phase output (ns)
+     - Read frame energy (pJ)
+   * - ff_hot_low_supply
+     - 0.604
+     - 7.15
+   * - ss_cold_high_supply
+     - 0.621
+     - 10.01
+   * - ss_cold_passives_low
+     - 0.984
+     - 6.51
+   * - ff_hot_passives_high
+     - 0.470
+     - 11.12
+
+Every crossing is within the 1.4 ns of sequencer_delay. The four runs took 7.7 minutes of ngspice analysis, one core each.
+
 Not run
 -------
 
-The drawn slice (slice_offset), the model (model_check) and the sequencer's kit-cell runs (seq_power) do not exist yet, so they have not been run at the crossings. They stand on the pending list as the row crossings.
+The drawn slice (slice_offset) and the model (model_check) do not exist yet, so they have not been run at the crossings. They stand on the pending list as the row crossings.

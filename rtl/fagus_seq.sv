@@ -47,18 +47,20 @@ module fagus_seq #(
     logic                 asleep;
     logic                 busy;
     logic                 writing;
+    logic                 open;
 
     logic [1:0]           phase_next;
     logic [WAKE_BITS-1:0] wake_next;
     logic                 asleep_next;
     logic                 busy_next;
     logic                 writing_next;
+    logic                 open_next;
 
     logic [3:0] row_next, sel_next, wdata_next;
     logic       wl_en_next, pre_n_next, az_n_next, iso_next, wde_next, sae_next;
     logic       rdy_next, bias_en_next;
 
-    logic       boundary, take;
+    logic       boundary, take, wait_over;
     logic [3:0] row_request, sel_request;
 
     assign row_request = a[5:2];
@@ -67,7 +69,7 @@ module fagus_seq #(
     // phase holds the count of the period that follows each edge, and the
     // edge leaving phase 3 is the frame boundary S.
     assign boundary = (phase == 2'd3);
-    assign take     = !asleep && boundary && wake == '0 && !slp && !cen_n;
+    assign take     = open && !slp && !cen_n;
 
     always_comb begin
         phase_next   = phase + 2'd1;
@@ -117,20 +119,6 @@ module fagus_seq #(
                 2'd3: begin
                     busy_next = take;
                     if (wake != '0) wake_next = wake - 1'b1;
-                    if (take) begin
-                        writing_next = !wen_n;
-                        row_next     = row_request;
-                        sel_next     = sel_request;
-                        pre_n_next   = 1'b1;
-                        wl_en_next   = 1'b1;
-                        if (wen_n) begin
-                            az_n_next = 1'b1;
-                        end else begin
-                            iso_next   = 1'b1;
-                            wde_next   = 1'b1;
-                            wdata_next = d;
-                        end
-                    end
                 end
 
                 // edge S + 2 ns
@@ -154,52 +142,94 @@ module fagus_seq #(
             endcase
         end
 
+        // request taken at edge S
+        // take implies an awake edge S with no sleep entry, so the request
+        // is loaded on take alone, which keeps the branches above off its
+        // path.
+        if (take) begin
+            writing_next = !wen_n;
+            row_next     = row_request;
+            sel_next     = sel_request;
+            pre_n_next   = 1'b1;
+            wl_en_next   = 1'b1;
+            if (wen_n) begin
+                az_n_next = 1'b1;
+            end else begin
+                iso_next   = 1'b1;
+                wde_next   = 1'b1;
+                wdata_next = d;
+            end
+        end
+
         // ready flag
-        // RDY is registered from the next state, so it is high for exactly
-        // the period that ends in an edge able to take a request (idle
-        // frames included) and low through the wake wait and while SLP is
-        // high. A host that asserts CEN_N in that period is taken unless
-        // SLP rises in the same period, since SLP wins.
-        rdy_next     = !asleep_next && !slp && phase_next == 2'd3 && wake_next == '0;
+        // RDY is high for exactly the period that ends in an edge able to
+        // take a request (idle frames included), and low through the wake
+        // wait and while SLP is high. A host that asserts CEN_N in that
+        // period is taken unless SLP rises in the same period, since SLP
+        // wins. open is the same flag without SLP. Only phase 2 of an awake
+        // frame leads to such an edge, and wake holds through it, so both
+        // are decoded from the present state rather than the next, which
+        // is shorter at the slow corner.
+        wait_over    = !asleep && phase == 2'd2 && wake == '0;
+        open_next    = wait_over && (!slp || busy);
+        rdy_next     = wait_over && !slp;
         bias_en_next = !asleep_next;
     end
 
     // registers
+    // Every register resets low, because a flop that resets high maps to the
+    // kit's dfstp, whose clock-to-Q is about twice dfrtp's. Each bit whose
+    // reset level is high is stored inverted and turned back here.
+    localparam logic [1:0] PHASE_RESET = 2'd3;
+    localparam logic [3:0] SEL_RESET   = 4'b0001;
+
+    logic [1:0]           phase_stored;
+    logic [WAKE_BITS-1:0] wake_stored;
+    logic [3:0]           sel_stored;
+    logic                 bias_en_stored;
+
+    assign phase   = phase_stored ^ PHASE_RESET;
+    assign wake    = wake_stored ^ WAKE_LOAD;
+    assign sel     = sel_stored ^ SEL_RESET;
+    assign bias_en = !bias_en_stored;
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            phase   <= 2'd3;
-            wake    <= WAKE_LOAD;
-            asleep  <= 1'b0;
-            busy    <= 1'b0;
-            writing <= 1'b0;
-            rdy     <= 1'b0;
-            row     <= 4'd0;
-            sel     <= 4'b0001;
-            wdata   <= 4'd0;
-            wl_en   <= 1'b0;
-            pre_n   <= 1'b0;
-            az_n    <= 1'b0;
-            iso     <= 1'b0;
-            wde     <= 1'b0;
-            sae     <= 1'b0;
-            bias_en <= 1'b1;
+            phase_stored   <= '0;
+            wake_stored    <= '0;
+            asleep         <= 1'b0;
+            busy           <= 1'b0;
+            writing        <= 1'b0;
+            open           <= 1'b0;
+            rdy            <= 1'b0;
+            row            <= 4'd0;
+            sel_stored     <= '0;
+            wdata          <= 4'd0;
+            wl_en          <= 1'b0;
+            pre_n          <= 1'b0;
+            az_n           <= 1'b0;
+            iso            <= 1'b0;
+            wde            <= 1'b0;
+            sae            <= 1'b0;
+            bias_en_stored <= 1'b0;
         end else begin
-            phase   <= phase_next;
-            wake    <= wake_next;
-            asleep  <= asleep_next;
-            busy    <= busy_next;
-            writing <= writing_next;
-            rdy     <= rdy_next;
-            row     <= row_next;
-            sel     <= sel_next;
-            wdata   <= wdata_next;
-            wl_en   <= wl_en_next;
-            pre_n   <= pre_n_next;
-            az_n    <= az_n_next;
-            iso     <= iso_next;
-            wde     <= wde_next;
-            sae     <= sae_next;
-            bias_en <= bias_en_next;
+            phase_stored   <= phase_next ^ PHASE_RESET;
+            wake_stored    <= wake_next ^ WAKE_LOAD;
+            asleep         <= asleep_next;
+            busy           <= busy_next;
+            writing        <= writing_next;
+            open           <= open_next;
+            rdy            <= rdy_next;
+            row            <= row_next;
+            sel_stored     <= sel_next ^ SEL_RESET;
+            wdata          <= wdata_next;
+            wl_en          <= wl_en_next;
+            pre_n          <= pre_n_next;
+            az_n           <= az_n_next;
+            iso            <= iso_next;
+            wde            <= wde_next;
+            sae            <= sae_next;
+            bias_en_stored <= !bias_en_next;
         end
     end
 

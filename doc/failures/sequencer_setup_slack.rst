@@ -1,0 +1,47 @@
+Sequencer setup slack at ss_n40C_1v60
+=====================================
+
+The routed sequencer misses setup at the slow cold library. ``make seq-flow``
+(flow/seq_flow.sh into build/seq_flow) on the RTL and flow settings described
+below gave a worst setup slack of -0.71 ns at ss_n40C_1v60, -0.43 ns at
+ss_100C_1v60 and +0.81 ns at ff_n40C_1v95, with the 5% derate, no hold miss
+and no routing violation.
+
+Cause
+-----
+
+At ss_n40C_1v60 a dfrtp takes 0.75 to 0.9 ns from clock to Q and needs 0.15
+to 0.4 ns of setup, so with the derate a register-to-register path has about
+0.7 ns for its gates, two or three NAND-class gates at light load. The kit's
+OR gates, wide NOR gates and mux2 take 0.55 to 1.4 ns there. The first flow
+run of the sequencer with only its reset levels changed gave -1.53 ns: take,
+the frame decode and the wake count were four to five gates deep, and take
+drives 21 registers. The outputs are also tight: one clock buffer (0.4 ns)
+and a flop leave 1.25 to 1.4 ns of the 1.4 ns budget.
+
+Steps taken
+-----------
+
+- Slow cells kept out of synthesis and repair (DONT_USE_CELLS in
+  flow/config.mk). With the flow's default settings this took a first
+  version of the change below from -1.39 to -0.77 ns.
+- take decoded from a registered flag (open), the request loaded outside the
+  frame branches, and RDY decoded from the present state: -1.53 ns with the
+  reset levels alone, -0.71 ns with these, both in the final flow settings.
+- No port buffers, and one clock buffer in place of the tree's two levels
+  (flow/clock_one_level.tcl): the outputs' part of the miss fell from 0.3 to
+  0.1 ns.
+
+Two further rewrites of the sequencer, each checked against the original
+over 10^6 random cycles in Icarus with no output differing, were run through
+the same flow and not kept, because each changes the frame logic that other
+work patches and neither closes timing: every register written in two or
+three gates from the present state (-0.59 ns), and that with a one-hot phase
+and a thermometer wake count (-0.49 ns). The flow's synthesis maps every
+input as arriving at once, so flop outputs (1.3 ns after the edge) and host
+pins (0.5 ns) are treated alike, and the resizer adds buffers of 0.3 ns on
+nets of five loads.
+
+The transistor-level run of the routed netlist (seq_power) is much faster
+than the Liberty view: at ss_cold its slowest output is 0.98 ns from the
+clock pin, where the library gives 1.4 to 1.6 ns for the same paths.

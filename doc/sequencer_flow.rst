@@ -1,0 +1,235 @@
+Sequencer flow and transistor run
+=================================
+
+The sequencer (rtl/fagus_seq.sv) is taken through the stock OpenROAD flow of
+the kit for sky130hd at 500 MHz by flow/seq_flow.sh, which ``make seq-flow``
+runs into build/seq_flow. The routed netlist is then timed by OpenSTA at three
+of the kit's cell libraries, and simulated in ngspice as the kit's
+sky130_fd_sc_hd cells on its own supply (benches/seq_power.py). The signoff
+benches seq_flow and seq_power run these two steps.
+
+Registers
+---------
+
+Every register resets low, because a register that resets high maps to
+dfstp, whose clock-to-Q at ss_n40C_1v60 is about twice that of dfrtp. The
+bits whose reset level is high are stored inverted and turned back at their
+use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Reset level
+     - Stored
+   * - phase
+     - 3
+     - phase ^ 3
+   * - wake
+     - WAKE_FRAMES
+     - wake ^ WAKE_FRAMES
+   * - sel[0]
+     - 1
+     - inverted
+   * - bias_en
+     - 1
+     - inverted
+
+The outputs after reset and in every later cycle are those of the earlier
+RTL. Icarus ran the old and new modules side by side on random host traffic
+(requests, sleep and reset at random, 10^6 cycles over five seeds) and found
+no output that differed. Three more changes shorten the slow paths without
+changing an output: take is decoded from a registered flag (open), the
+request is loaded outside the frame branches, and RDY is decoded from the
+present state.
+
+Constraints
+-----------
+
+flow/constraint.sdc holds the clock and ports, flow/derate.tcl the derate
+and flow/output_loads.sdc (typed out by scripts/gen_output_loads.py) the
+loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - clock
+     - 2 ns on CLK, 100 ps transition
+   * - host pins
+     - input delay 0.5 ns, since the host holds them 0.5 ns after an edge and sets them up 1.5 ns before the next
+   * - RST_N
+     - false path, as it clears the synchroniser at any time
+   * - outputs
+     - output delay 0.6 ns, so every output is due 1.4 ns after the edge, the delay that the co-simulation assumes
+   * - output loads
+     - gate capacitance of the devices each output drives in the phase drivers (bias_en in the bias block), W (L Cox + 2 Cov) with Cox 8.3 fF/um2 and Cov 0.25 fF/um, 1.6 to 13.4 fF; RDY 20 fF
+   * - derate
+     - late 1.05, early 0.95, set again after loading in every step of the flow, since the flow's written SDC drops it
+
+Flow settings
+-------------
+
+flow/config.mk is the only design configuration; the flow itself stays in
+$FLOW_HOME.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORNERS
+     - slow (ss_n40C_1v60), fast (ff_n40C_1v95)
+     - repair at both; ss_100C_1v60 is timed after the flow
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - SystemVerilog
+   * - DONT_USE_CELLS
+     - OR, wide NOR, mux2 and mux4 families and other gates slower than 0.55 ns at ss_n40C_1v60
+     - a NAND of the same inputs is two to five times faster there
+   * - DONT_BUFFER_PORTS, GPL_TIMING_DRIVEN
+     - 1, 0
+     - every output leaves its register through at most one gate
+   * - POST_CTS_TCL
+     - flow/clock_one_level.tcl
+     - removes the tree's leaf buffers and the wide routing rule, so one clkbuf_16 drives every register
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 25 %, 0.55
+     - the router cleared its last violations at once, where 35 % took minutes
+   * - SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN
+     - 0.05 ns each
+     -
+   * - NUM_CORES, OR_SEED
+     - 1, 1
+     - one run gives one result
+
+``make lvs`` of the flow is not used.
+
+Timing
+------
+
+From ``make seq-flow`` and ``python3 -m meas.seq_flow build/seq_flow``, which
+the seq_flow bench prints. Each corner is timed by flow/signoff_sta.tcl in a
+session of its own, with the flow's extracted wiring (6_final.spef).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - ss_n40C_1v60
+     - -0.712
+     - 0.240
+   * - ss_100C_1v60
+     - -0.430
+     - 0.358
+   * - ff_n40C_1v95
+     - 0.812
+     - 0.158
+
+Detailed routing left no violation, and no slew or capacitance limit is
+broken. The setup miss is described in the design-failure note 'Sequencer
+setup slack at ss_n40C_1v60'.
+
+Transistor run
+--------------
+
+seq_power turns the flow's 6_final.v into a subcircuit of the kit's cells,
+adds each net's wiring capacitance from 6_final.spef, and gives the kit's
+MOS lines junction areas of one contacted strip (0.29 um). The sequencer
+has its own source at the corner's supply. CLK is driven through 100 ohm
+and the host pins through 1 kohm, all with 100 ps edges, and each output
+carries the load of the flow's constraints. After reset and the six wake
+frames it writes row 15 word 1 with ones, reads row 0 word 2, writes row 15
+word 3 with zeros and reads row 0 word 0, then sleeps and wakes, so every
+row, select, data and phase output moves both ways. The energy is taken over
+the read of row 0 word 2, four periods from the moment the host sets up the
+request, and each delay from CLK at half supply to the output at half
+supply, the worst of all its edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read frame energy (pJ)
+     - Slowest phase output (ns)
+     - Fastest phase output (ns)
+     - RDY rise, fall (ns)
+   * - tt
+     - 8.42
+     - 0.599 (bias_en)
+     - 0.408 (row2 fall)
+     - 0.516, 0.465
+   * - ss_cold
+     - 6.51
+     - 0.984 (bias_en)
+     - 0.674 (row2 fall)
+     - 0.880, 0.748
+
+The slowest output at ss_cold is within the 1.4 ns that the co-simulation
+assumed (row sequencer_delay). bias_en and the four selects are slowest:
+bias_en leaves through an inverter, and each select register also feeds its
+own hold gate. The sequencer's 8.4 pJ a read, from 30 registers clocked in every
+period and 112 other cells, is more than twice the read energy of the
+macro's transistors.
+
+Delays in the co-simulation
+---------------------------
+
+The outputs spread from 0.67 to 0.98 ns at ss_cold, so the co-simulation
+wrapper (rtl/fagus_seq_cosim.sv) delays each output by its own rise or fall
+figure, and phase_timing switches each of its sources at the same moments.
+``make seq-delays`` runs seq_power at ss_cold and types out
+benches/seq_delays.csv, rtl/fagus_seq_delays.svh and benches/seq_delays.spice
+with scripts/gen_seq_delays.py, then the macro_pattern stimulus, whose time
+points lead each group of outputs by 5 ps. The same figures are used at
+every corner. With them, phase_timing gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+   * - phase_order_read (ps)
+     - 109.9
+     - 183.1
+   * - phase_order_write (ps)
+     - -24.8
+     - 63.1
+   * - sense_enable_delay (ns)
+     - 0.099
+     - 0.142
+   * - read_select_off (mV)
+     - 2.16
+     - 3.07
+   * - write_select_order (ps)
+     - 96.5
+     - 217.0
+
+The write order at tt is the design-failure note 'Write order with the
+sequencer's own output delays'. A march of the first three words of
+macro_pattern through the new wrapper read all 24 bits at tt and ss_cold,
+with access 3.560 and 3.969 ns.
+
+CPU
+---
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU (min)
+   * - seq_flow: the flow and three timing sessions
+     - 1.4
+   * - seq_power at tt
+     - 1.9
+   * - seq_power at ss_cold
+     - 2.0
+
+seq_power spends most of its time in the 57 ns of reset and wake wait before
+the first request; its 25 ps step holds the delays within 5 ps of a 10 ps
+step, which took 3.6 min a corner.

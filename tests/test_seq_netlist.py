@@ -1,0 +1,91 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import gen_seq_delays  # noqa: E402
+import seq_power as bench  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+KIT = """.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+X0 VGND D Q VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+XR0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u
+.ends
+"""
+
+
+def netlist():
+    spef = bench.read_spef((CASES / "seq_routed_small.spef").read_text())
+    return bench.routed_netlist((CASES / "seq_routed_small.v").read_text(), KIT, spef)
+
+
+def test_pins_follow_the_kit_order_and_ports_keep_their_names():
+    routed, _ = netlist()
+    flop = next(line for line in routed.splitlines() if line.endswith("sky130_fd_sc_hd__dfrtp_1"))
+    # CLK D RESET_B VGND VNB VPB VPWR Q, with Q merged into the rdy port by the assign
+    assert flop.split()[1:-1] == ["clk", "n__000_", "n_net1", "vss", "vss", "vdd", "vdd", "rdy"]
+    inverter = next(line for line in routed.splitlines() if line.endswith("sky130_fd_sc_hd__inv_1"))
+    assert inverter.split()[1] == "a2"
+
+
+def test_wire_capacitance_lands_on_its_node():
+    routed, _ = netlist()
+    caps = dict(re.findall(r"^cw_\S+ (\S+) vss (\S+)$", routed, re.M))
+    assert float(caps["n__000_"]) == pytest.approx(1.5e-15)
+    assert float(caps["rdy"]) == pytest.approx(2.0e-15)
+    assert float(caps["a2"]) == pytest.approx(0.5e-15)
+
+
+def test_kit_devices_get_junctions_in_microns():
+    _, kit = netlist()
+    line = next(line for line in kit.splitlines() if line.startswith("X1 "))
+    assert "w=1 l=0.15" in line and "ad=0.29 as=0.29 pd=2.58 ps=2.58" in line
+    assert "XR0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u" in kit
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(bench.BenchError):
+        bench.routed_netlist((CASES / "seq_routed_small.v").read_text(), KIT.split(".subckt sky130_fd_sc_hd__conb_1")[0], {})
+
+
+def test_spef_without_unit_fails():
+    with pytest.raises(bench.BenchError):
+        bench.read_spef("*D_NET *1 0.1\n")
+
+
+def log_text(skip=None, bad=None):
+    lines = []
+    for name in gen_seq_delays.PHASES:
+        if name == skip:
+            continue
+        rise = 2.5 if name == bad else 0.7
+        lines += [f"seq_{name}_rise_ns = {rise}", f"seq_{name}_fall_ns = 0.6"]
+    return "\n".join(lines) + "\n"
+
+
+def test_delay_table_keeps_rise_and_fall_apart():
+    delays = gen_seq_delays.read_delays(log_text())
+    assert delays["sel0"] == (0.7, 0.6)
+    text = gen_seq_delays.wrapper(delays)
+    assert "19: rise_delay = 0.700;  // rdy" in text and "0: fall_delay = 0.600;  // bias_en" in text
+
+
+def test_delay_table_with_an_output_missing_fails():
+    with pytest.raises(ValueError):
+        gen_seq_delays.read_delays(log_text(skip="iso"))
+
+
+def test_delay_beyond_a_period_fails():
+    with pytest.raises(ValueError):
+        gen_seq_delays.read_delays(log_text(bad="wde"))
