@@ -1,9 +1,11 @@
-"""Runs the routed sequencer as the kit's sky130_fd_sc_hd cells on its own supply.
+"""Runs the routed sequencer as the kit's sky130_fd_sc_hd cells, extracted from their layouts, on its own supply.
 
-Usage: python3 benches/seq_power.py [FLOW_RUN]  (from signoff, which sets
-SIGNOFF_DIR and SIGNOFF_HEADER; FLOW_RUN defaults to build/seq_flow)
+Usage: python3 benches/seq_power.py [FLOW_RUN] [--period-ns P]  (from signoff,
+which sets SIGNOFF_DIR and SIGNOFF_HEADER; FLOW_RUN defaults to build/seq_flow,
+and P to the macro's 2 ns)
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -14,11 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from gen_pattern import FIRST_EDGE_NS, FIRST_SAMPLE_EDGE, FRAME_EDGES, HOLD_NS, PERIOD_NS, RESET_RELEASE_NS, SETUP_NS  # noqa: E402
+from gen_pattern import FIRST_EDGE_NS, FIRST_SAMPLE_EDGE, FRAME_EDGES, HOLD_NS, PERIOD_NS, RESET_EDGE, SETUP_NS  # noqa: E402
 from meas import seq_power  # noqa: E402
 
 RESULTS = Path("results/sky130hd/fagus_seq/base")
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LOADS = ROOT / "flow" / "output_loads.sdc"
 
 INPUTS = ["clk", "rst_n", "slp", "cen_n", "wen_n"] + [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(4)]
@@ -29,10 +30,6 @@ POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 EDGE_NS = 0.1
 CLOCK_OHMS = 100
 HOST_OHMS = 1000
-
-# Junction areas are not in the kit's cell netlists: each diffusion is taken
-# as one contacted strip 0.29 um long.
-DIFFUSION_UM = 0.29
 
 # write row 15 word 1 of ones, read row 0 word 2, write row 15 word 3 of
 # zeros, read row 0 word 0: every row, select and data output moves both ways
@@ -89,17 +86,6 @@ def read_kit_cells(text, wanted):
     if missing:
         raise BenchError(f"no kit subcircuit for {', '.join(missing)}")
     return cells
-
-
-def with_junctions(line):
-    """A kit MOS line with drain and source areas and perimeters added."""
-    device = re.match(r"(X\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__\w*fet\w*) w=(\S+)u l=(\S+)u$", line.strip())
-    if not device:
-        return line
-    width = float(device[2]) * 1e-6
-    area, perimeter = width * DIFFUSION_UM, 2 * (width + DIFFUSION_UM)
-    return (f"{device[1]} w={width:.4g} l={float(device[3]) * 1e-6:.4g} "
-            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
 def read_spef(text):
@@ -169,15 +155,15 @@ def routed_netlist(verilog, kit_text, spef):
 
     kit = []
     for cell, (ports, body) in sorted(cells.items()):
-        kit += [f".subckt {cell} {' '.join(ports)}", *map(with_junctions, body), ".ends"]
+        kit += [f".subckt {cell} {' '.join(ports)}", *body, ".ends"]
     return "\n".join(lines) + "\n", "\n".join(kit) + "\n"
 
 
-def edge_ns(index):
-    return FIRST_EDGE_NS + index * PERIOD_NS
+def edge_ns(index, period_ns):
+    return FIRST_EDGE_NS + index * period_ns
 
 
-def stimulus():
+def stimulus(period_ns=PERIOD_NS):
     """{input: [(time ns, level)]}, the moment of the read frame, the first output edge and the stop time."""
     last = FIRST_SAMPLE_EDGE + FRAME_EDGES * len(OPERATIONS) + 3
     levels = {name: [(0.0, 0)] for name in INPUTS}
@@ -185,11 +171,12 @@ def stimulus():
     levels["wen_n"] = [(0.0, 1)]
     levels["clk"] = [(0.0, 0)]
     for index in range(last + 1):
-        levels["clk"] += [(edge_ns(index), 1), (edge_ns(index) + PERIOD_NS / 2, 0)]
-    levels["rst_n"].append((RESET_RELEASE_NS, 1))
+        levels["clk"] += [(edge_ns(index, period_ns), 1), (edge_ns(index, period_ns) + period_ns / 2, 0)]
+    # released half a period before the first edge that sees it, as in macro_pattern
+    levels["rst_n"].append((edge_ns(RESET_EDGE, period_ns) - period_ns / 2, 1))
 
     for count, (kind, address, data) in enumerate(OPERATIONS):
-        sample = edge_ns(FIRST_SAMPLE_EDGE + FRAME_EDGES * count)
+        sample = edge_ns(FIRST_SAMPLE_EDGE + FRAME_EDGES * count, period_ns)
         start = sample - SETUP_NS
         levels["cen_n"] += [(start, 0), (sample + HOLD_NS, 1)]
         levels["wen_n"] += [(start, 0 if kind == "write" else 1), (sample + HOLD_NS, 1)]
@@ -200,11 +187,11 @@ def stimulus():
 
     # sleep at the boundary after the last frame, wake two edges later
     boundary = FIRST_SAMPLE_EDGE + FRAME_EDGES * len(OPERATIONS)
-    levels["slp"] += [(edge_ns(boundary) - SETUP_NS, 1), (edge_ns(boundary + 2) - SETUP_NS, 0)]
+    levels["slp"] += [(edge_ns(boundary, period_ns) - SETUP_NS, 1), (edge_ns(boundary + 2, period_ns) - SETUP_NS, 0)]
 
-    read = edge_ns(FIRST_SAMPLE_EDGE + FRAME_EDGES * ENERGY_OPERATION)
-    first = edge_ns(FIRST_SAMPLE_EDGE)
-    return levels, read, first, edge_ns(last) + PERIOD_NS / 2
+    read = edge_ns(FIRST_SAMPLE_EDGE + FRAME_EDGES * ENERGY_OPERATION, period_ns)
+    first = edge_ns(FIRST_SAMPLE_EDGE, period_ns)
+    return levels, read, first, edge_ns(last, period_ns) + period_ns / 2
 
 
 def pwl(changes):
@@ -217,8 +204,8 @@ def pwl(changes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, loads, stop_ns):
-    levels = stimulus()[0]
+def deck(header, loads, period_ns):
+    levels, _, _, stop_ns = stimulus(period_ns)
     lines = ["seq_power: routed fagus_seq as kit cells on its own supply", f'.include "{header}"',
              '.include "seq_cells.spice"', '.include "seq_routed.spice"', "",
              "* own supply", "vseq vdd_seq 0 {vdd}", "", "* host pins through a source resistance"]
@@ -234,18 +221,18 @@ def deck(header, loads, stop_ns):
     return "\n".join(lines) + "\n"
 
 
-def measure(folder, vdd):
-    _, read_ns, first_ns, _ = stimulus()
+def measure(folder, vdd, period_ns=PERIOD_NS):
+    _, read_ns, first_ns, _ = stimulus(period_ns)
     names = ["time", "v(clk)", "i(vseq)"] + [f"v({name})" for name in OUTPUTS]
     table = seq_power.read_run(folder / "seq_power.txt", names)
     time, clock = table["time"], table["v(clk)"]
     figures = [("seq_energy_pj", 1e12 * seq_power.frame_energy(
-        time, table["i(vseq)"], vdd, (read_ns - SETUP_NS) * 1e-9, (read_ns - SETUP_NS + FRAME_EDGES * PERIOD_NS) * 1e-9))]
+        time, table["i(vseq)"], vdd, (read_ns - SETUP_NS) * 1e-9, (read_ns - SETUP_NS + FRAME_EDGES * period_ns) * 1e-9))]
     slowest = 0.0
     for name in OUTPUTS:
         try:
             rise, fall = seq_power.output_delays(time, clock, table[f"v({name})"], vdd / 2,
-                                                 (first_ns - 0.5 * PERIOD_NS) * 1e-9, PERIOD_NS * 1e-9)
+                                                 (first_ns - 1.0) * 1e-9, period_ns * 1e-9)
         except seq_power.SeqPowerError as error:
             raise BenchError(f"{name}: {error}") from None
         figures += [(f"seq_{name}_rise_ns", rise * 1e9), (f"seq_{name}_fall_ns", fall * 1e9)]
@@ -256,21 +243,26 @@ def measure(folder, vdd):
 
 
 def main(argv):
-    run = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "seq_flow"
+    parser = argparse.ArgumentParser(description="routed sequencer as kit cells")
+    parser.add_argument("run", nargs="?", type=Path, default=ROOT / "build" / "seq_flow")
+    parser.add_argument("--period-ns", type=float, default=PERIOD_NS)
+    args = parser.parse_args(argv[1:])
+    run, period_ns = args.run, args.period_ns
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         verilog = (run / RESULTS / "6_final.v").read_text()
         spef = read_spef((run / RESULTS / "6_final.spef").read_text())
-        routed, kit = routed_netlist(verilog, KIT_CELLS.read_text(), spef)
+        extracted = "\n".join(path.read_text() for path in sorted((run / "cells").glob("*.spice")))
+        routed, kit = routed_netlist(verilog, extracted, spef)
         (folder / "seq_routed.spice").write_text("* generated by benches/seq_power.py from the flow's 6_final.v\n" + routed)
-        (folder / "seq_cells.spice").write_text("* the kit cells that the routed netlist uses, with junction estimates\n" + kit)
-        (folder / "seq_power.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], read_loads(LOADS.read_text()), stimulus()[3]))
+        (folder / "seq_cells.spice").write_text("* the kit cells that the routed netlist uses, extracted by flow/seq_flow.sh\n" + kit)
+        (folder / "seq_power.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], read_loads(LOADS.read_text()), period_ns))
         done = subprocess.run(["ngspice", "-b", "seq_power.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "run.log").write_text(done.stdout + done.stderr)
         if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b", done.stdout + done.stderr):
             raise BenchError(f"ngspice failed; see {folder}/run.log")
-        figures = measure(folder, vdd)
+        figures = measure(folder, vdd, period_ns)
     except (OSError, BenchError, seq_power.SeqPowerError) as error:
         print(f"seq_power: {error}", file=sys.stderr)
         return 1

@@ -866,13 +866,13 @@ The short benches took 83.4 core-minutes over the four crossings, and the two ma
 Sequencer
 ---------
 
-seq_power, the routed sequencer as the kit's cells (reference note 'Sequencer flow and transistor run'), was run once a crossing by
+seq_power, the routed sequencer as the kit's cells extracted from their layouts (reference note 'Sequencer flow and transistor run'), was run once a crossing by
 
 .. code-block:: sh
 
-   signoff sim signoff/crossings/crossings.toml seq_power --corner CROSSING --out build/runs/seq_power_CROSSING
+   signoff sim signoff/crossings/crossings.toml seq_power --corner CROSSING --out build/runs/seq_power_x_CROSSING
 
-on the routed netlist that ``make seq-flow`` builds from the same tree. The sequencer holds no kit resistor or capacitor that its delay depends on, so ss_cold_passives_low repeats ss_cold.
+on the routed netlist and cells that ``make seq-flow`` builds from the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -881,19 +881,19 @@ on the routed netlist that ``make seq-flow`` builds from the same tree. The sequ
      - Slowest phase output (ns)
      - Read frame energy (pJ)
    * - ff_hot_low_supply
-     - 0.604
-     - 7.15
+     - 0.772
+     - 10.26
    * - ss_cold_high_supply
-     - 0.621
-     - 10.01
+     - 0.835
+     - 14.56
    * - ss_cold_passives_low
-     - 0.984
-     - 6.51
+     - none: RDY never rises
+     - none
    * - ff_hot_passives_high
-     - 0.470
-     - 11.12
+     - 0.599
+     - 15.81
 
-Every crossing is within the 1.4 ns of sequencer_delay. The four runs took 7.7 minutes of ngspice analysis, one core each.
+At ss_cold_passives_low the sequencer never leaves its wake wait, as at ss_cold, which is its setup miss at the slow cold corner (design-failure note 'Sequencer setup slack at ss_n40C_1v60'). Every other crossing is within the 1.4 ns of sequencer_delay. The four runs took 8.6 minutes of ngspice analysis, one core each.
 
 Not run
 -------

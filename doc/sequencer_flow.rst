@@ -138,55 +138,120 @@ Transistor run
 --------------
 
 seq_power turns the flow's 6_final.v into a subcircuit of the kit's cells,
-adds each net's wiring capacitance from 6_final.spef, and gives the kit's
-MOS lines junction areas of one contacted strip (0.29 um). The sequencer
-has its own source at the corner's supply. CLK is driven through 100 ohm
-and the host pins through 1 kohm, all with 100 ps edges, and each output
-carries the load of the flow's constraints. After reset and the six wake
-frames it writes row 15 word 1 with ones, reads row 0 word 2, writes row 15
-word 3 with zeros and reads row 0 word 0, then sleeps and wakes, so every
-row, select, data and phase output moves both ways. The energy is taken over
-the read of row 0 word 2, four periods from the moment the host sets up the
-request, and each delay from CLK at half supply to the output at half
+adds each net's wiring capacitance from 6_final.spef, and gives the
+sequencer its own source at the corner's supply. The cells are extracted
+by Magic from the kit's own layouts (flow/extract_cells.tcl, run by
+flow/seq_flow.sh), with their junction areas and inner wiring. CLK is driven
+through 100 ohm and the host pins through 1 kohm, all with 100 ps edges, and
+each output carries the load of the flow's constraints. After reset and the
+six wake frames it writes row 15 word 1 with ones, reads row 0 word 2, writes
+row 15 word 3 with zeros and reads row 0 word 0, then sleeps and wakes, so
+every row, select, data and phase output moves both ways. The energy is taken
+over the read of row 0 word 2, four periods from the moment the host sets up
+the request, and each delay from CLK at half supply to the output at half
 supply, the worst of all its edges.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Run
      - Read frame energy (pJ)
      - Slowest phase output (ns)
      - Fastest phase output (ns)
      - RDY rise, fall (ns)
-   * - tt
-     - 8.42
-     - 0.599 (bias_en)
-     - 0.408 (row2 fall)
-     - 0.516, 0.465
-   * - ss_cold
-     - 6.51
-     - 0.984 (bias_en)
-     - 0.674 (row2 fall)
-     - 0.880, 0.748
+   * - tt, 2 ns
+     - 12.24
+     - 0.792 (bias_en)
+     - 0.542 (row2)
+     - 0.646, 0.634
+   * - ss_cold, 2 ns
+     - none
+     - none
+     - none
+     - never rises
+   * - ss_cold, 4 ns
+     - 9.69 (over four 4 ns periods)
+     - 1.356 (bias_en)
+     - 0.919 (row2)
+     - 1.110, 1.081
 
-The slowest output at ss_cold is within the 1.4 ns that the co-simulation
-assumed (row sequencer_delay). bias_en and the four selects are slowest:
-bias_en leaves through an inverter, and each select register also feeds its
-own hold gate. The sequencer's 8.4 pJ a read, from 30 registers clocked in every
-period and 112 other cells, is more than twice the read energy of the
+At ss_cold and 2 ns the routed sequencer never leaves its wake wait: RDY
+never rises, and of the outputs only bias_en moves, 1.27 and 1.36 ns after
+the sleep and wake edges. This is the setup miss of the design-failure note
+'Sequencer setup slack at ss_n40C_1v60' at transistor level, so the row
+sequencer_delay has no value at ss_cold. Clocked at 4 ns (``make
+seq-delays``), the same netlist works there, and its slowest output is
+within the 1.4 ns that the co-simulation had assumed, with bias_en and the
+selects slowest. The sequencer's 12.2 pJ a read, from 30 registers clocked in
+every period and 112 other cells, is about three times the read energy of the
 macro's transistors.
+
+The kit's cell netlists (libs.ref/sky130_fd_sc_hd/spice) have no inner
+wiring and no junction areas. A dfrtp_1 driving 5 fF from a 100 ps clock
+edge gave these clock-to-Q rises in ngspice, beside the kit's Liberty at the
+same load and slew:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kit netlist (ns)
+     - Extracted layout (ns)
+     - Liberty (ns)
+   * - tt
+     - 0.260
+     - 0.361
+     - 0.350 (tt_025C_1v80)
+   * - ss_cold
+     - 0.441
+     - 0.620
+     - 0.708 (ss_n40C_1v60)
+
+With the kit's netlists seq_power gave 8.42 pJ and 0.599 ns at tt, and at
+ss_cold a working sequencer whose slowest output was 0.984 ns, so those
+netlists hide the setup miss. The extracted cells are used.
 
 Delays in the co-simulation
 ---------------------------
 
-The outputs spread from 0.67 to 0.98 ns at ss_cold, so the co-simulation
+The outputs spread from 0.92 to 1.36 ns at ss_cold, so the co-simulation
 wrapper (rtl/fagus_seq_cosim.sv) delays each output by its own rise or fall
 figure, and phase_timing switches each of its sources at the same moments.
-``make seq-delays`` runs seq_power at ss_cold and types out
-benches/seq_delays.csv, rtl/fagus_seq_delays.svh and benches/seq_delays.spice
-with scripts/gen_seq_delays.py, then the macro_pattern stimulus, whose time
-points lead each group of outputs by 5 ps. The same figures are used at
-every corner. With them, phase_timing gave:
+``make seq-delays`` runs seq_power at ss_cold with a 4 ns clock, which moves
+no clock-to-output delay, and types out benches/seq_delays.csv and
+benches/seq_delays.spice (to 10 ps) and rtl/fagus_seq_delays.svh (in steps of
+100 ps) with scripts/gen_seq_delays.py, then the macro_pattern stimulus,
+whose time points lead each step by 5 ps. The same figures are used at every
+corner.
+
+The wrapper's steps are coarse because every moment at which its outputs
+change costs the macro transients time. A three-word march of macro_pattern
+at tt read all 24 bits in each of these runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wrapper delays
+     - Moments after an edge
+     - Access (ns)
+     - CPU (min)
+   * - 1.4 ns for every output
+     - 1
+     - 4.193
+     - 0.6
+   * - own delays, 100 ps steps
+     - 6
+     - 3.777
+     - 1.2
+   * - own delays, 10 ps steps
+     - 19
+     - 3.783
+     - 3.4
+
+Without its time points the same march stopped on time reversals in the
+co-simulation. At ss_cold the march with 100 ps steps also read 24 bits,
+with access 4.193 ns and 1.1 CPU minutes. With the 10 ps delays, phase_timing
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -195,25 +260,23 @@ every corner. With them, phase_timing gave:
      - tt
      - ss_cold
    * - phase_order_read (ps)
-     - 109.9
-     - 183.1
+     - 112.0
+     - 184.6
    * - phase_order_write (ps)
-     - -24.8
-     - 63.1
+     - -21.5
+     - 66.6
    * - sense_enable_delay (ns)
      - 0.099
-     - 0.142
+     - 0.143
    * - read_select_off (mV)
-     - 2.16
+     - 2.34
      - 3.07
    * - write_select_order (ps)
-     - 96.5
-     - 217.0
+     - 98.9
+     - 220.7
 
 The write order at tt is the design-failure note 'Write order with the
-sequencer's own output delays'. A march of the first three words of
-macro_pattern through the new wrapper read all 24 bits at tt and ss_cold,
-with access 3.560 and 3.969 ns.
+sequencer's own output delays'.
 
 CPU
 ---
@@ -223,13 +286,15 @@ CPU
 
    * - Run
      - CPU (min)
-   * - seq_flow: the flow and three timing sessions
+   * - seq_flow: the flow, three timing sessions and the cell extraction
      - 1.4
    * - seq_power at tt
-     - 1.9
-   * - seq_power at ss_cold
-     - 2.0
+     - 1.8
+   * - seq_power at ss_cold, which stops at the missing RDY
+     - 1.8
+   * - ``make seq-delays``, seq_power at ss_cold with a 4 ns clock
+     - 3.8
 
 seq_power spends most of its time in the 57 ns of reset and wake wait before
-the first request; its 25 ps step holds the delays within 5 ps of a 10 ps
-step, which took 3.6 min a corner.
+the first request. Its 25 ps step held the delays within 5 ps of a 10 ps
+step, which took twice as long.

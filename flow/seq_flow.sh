@@ -8,7 +8,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:-$root/build/seq_flow}")
 results=$work/results/sky130hd/fagus_seq/base
 
-for tool in make yosys openroad sta klayout; do
+for tool in make yosys openroad sta klayout magic; do
     command -v "$tool" >/dev/null || { echo "seq_flow: $tool is not on PATH" >&2; exit 1; }
 done
 [ -f "${FLOW_HOME:-}/Makefile" ] || { echo "seq_flow: FLOW_HOME holds no flow Makefile" >&2; exit 1; }
@@ -34,6 +34,20 @@ for corner in ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95; do
         exit 1
     fi
 done
+
+# the routed netlist's cells, extracted for seq_power
+cells=$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' "$results/6_final.v" | sort -u)
+mkdir -p "$work/cells"
+if ! SEQ_CELLS="$cells" SEQ_CELL_DIR="$work/cells" magic -dnull -noconsole \
+        -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$root/flow/extract_cells.tcl" \
+        > "$work/cells/magic.log" 2>&1 < /dev/null; then
+    echo "seq_flow: cell extraction stopped, see $work/cells/magic.log" >&2
+    exit 1
+fi
+for cell in $cells; do
+    [ -s "$work/cells/$cell.spice" ] || { echo "seq_flow: no extracted netlist of $cell" >&2; exit 1; }
+done
+
 # the run's wall time in ngspice's words, so that meas.bench_cpu counts it beside the decks
 echo "Total elapsed time (seconds) = $((SECONDS - start))" > "$work/run.log"
 touch "$work/done"

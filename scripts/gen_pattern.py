@@ -14,7 +14,7 @@ import argparse
 import csv
 from pathlib import Path
 
-from gen_seq_delays import read_table
+from gen_seq_delays import cosim_delays, read_table
 
 PERIOD_NS = 2.0
 FIRST_EDGE_NS = 1.0
@@ -29,10 +29,8 @@ FRAME_EDGES = 4
 # the host sets up a request this long before its edge and holds it this long after
 SETUP_NS = 1.5
 HOLD_NS = 0.5
-# the time points lead each group of sequencer outputs by this much, and
-# outputs closer than the group width to the group's first share its point
+# the time points lead each moment at which sequencer outputs change by this much
 OUTPUT_LEAD_NS = 0.005
-OUTPUT_GROUP_NS = 0.02
 
 ROWS = 16
 WORDS_PER_ROW = 4
@@ -87,13 +85,8 @@ def operations(words=None):
 
 
 def output_offsets():
-    """Times after a clock edge at which the wrapper's outputs can change, one for each group."""
-    delays = sorted({delay for pair in read_table().values() for delay in pair})
-    offsets = []
-    for delay in delays:
-        if not offsets or delay - offsets[-1] > OUTPUT_GROUP_NS:
-            offsets.append(delay)
-    return offsets
+    """Times after a clock edge at which the wrapper's outputs can change."""
+    return sorted({delay for pair in cosim_delays(read_table()).values() for delay in pair})
 
 
 def edge_time(edge):

@@ -47,11 +47,13 @@ def test_wire_capacitance_lands_on_its_node():
     assert float(caps["a2"]) == pytest.approx(0.5e-15)
 
 
-def test_kit_devices_get_junctions_in_microns():
+def test_only_the_cells_used_are_copied_unchanged():
     _, kit = netlist()
-    line = next(line for line in kit.splitlines() if line.startswith("X1 "))
-    assert "w=1 l=0.15" in line and "ad=0.29 as=0.29 pd=2.58 ps=2.58" in line
-    assert "XR0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u" in kit
+    assert "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u" in kit
+    assert kit.count(".subckt") == 3
+    spare = KIT + ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n"
+    _, kit = bench.routed_netlist((CASES / "seq_routed_small.v").read_text(), spare, {})
+    assert "buf_2" not in kit
 
 
 def test_unknown_cell_fails():
@@ -76,9 +78,15 @@ def log_text(skip=None, bad=None):
 
 def test_delay_table_keeps_rise_and_fall_apart():
     delays = gen_seq_delays.read_delays(log_text())
-    assert delays["sel0"] == (0.7, 0.6)
+    assert delays["sel0"] == pytest.approx((0.7, 0.6))
     text = gen_seq_delays.wrapper(delays)
-    assert "19: rise_delay = 0.700;  // rdy" in text and "0: fall_delay = 0.600;  // bias_en" in text
+    assert "19: rise_delay = 0.7;  // rdy" in text and "0: fall_delay = 0.6;  // bias_en" in text
+
+
+def test_table_keeps_10_ps_and_the_wrapper_100_ps():
+    delays = gen_seq_delays.read_delays(log_text().replace("seq_sae_rise_ns = 0.7", "seq_sae_rise_ns = 0.7449"))
+    assert delays["sae"][0] == pytest.approx(0.74)
+    assert gen_seq_delays.cosim_delays(delays)["sae"][0] == pytest.approx(0.7)
 
 
 def test_delay_table_with_an_output_missing_fails():

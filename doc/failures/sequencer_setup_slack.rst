@@ -42,6 +42,8 @@ input as arriving at once, so flop outputs (1.3 ns after the edge) and host
 pins (0.5 ns) are treated alike, and the resizer adds buffers of 0.3 ns on
 nets of five loads.
 
-The transistor-level run of the routed netlist (seq_power) is much faster
-than the Liberty view: at ss_cold its slowest output is 0.98 ns from the
-clock pin, where the library gives 1.4 to 1.6 ns for the same paths.
+The miss is real at transistor level. seq_power, the routed netlist as the
+kit's cells extracted from their layouts, never leaves its wake wait at
+ss_cold with a 2 ns clock (RDY never rises), and works with a 4 ns clock. The
+kit's own cell netlists, which have no inner wiring, run 1.4 to 1.6 times
+faster from clock to Q and hide it.
