@@ -5,7 +5,8 @@ The sequencer (rtl/fagus_seq.sv) is taken through the stock OpenROAD flow of
 the kit for sky130hd at 500 MHz by flow/seq_flow.sh, which ``make seq-flow``
 runs into build/seq_flow. The routed netlist is then timed by OpenSTA at three
 of the kit's cell libraries, and simulated in ngspice as the kit's
-sky130_fd_sc_hd cells on its own supply (benches/seq_power.py). The signoff
+sky130_fd_sc_hd cells, extracted from their layouts, on its own supply
+(benches/seq_power.py). The signoff
 benches seq_flow and seq_power run these two steps.
 
 Registers
@@ -62,7 +63,7 @@ loads.
    * - RST_N
      - false path, as it clears the synchroniser at any time
    * - outputs
-     - output delay 0.6 ns, so every output is due 1.4 ns after the edge, the delay that the co-simulation assumes
+     - output delay 0.6 ns, so every output is due 1.4 ns after the edge, the co-simulation's budget
    * - output loads
      - gate capacitance of the devices each output drives in the phase drivers (bias_en in the bias block), W (L Cox + 2 Cov) with Cox 8.3 fF/um2 and Cov 0.25 fF/um, 1.6 to 13.4 fF; RDY 20 fF
    * - derate
@@ -97,7 +98,7 @@ $FLOW_HOME.
      - removes the tree's leaf buffers and the wide routing rule, so one clkbuf_16 drives every register
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 25 %, 0.55
-     - the router cleared its last violations at once, where 35 % took minutes
+     - room for the one clock net; at 35 % the router took ten minutes over its last violations
    * - SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN
      - 0.05 ns each
      -
@@ -220,38 +221,50 @@ figure, and phase_timing switches each of its sources at the same moments.
 ``make seq-delays`` runs seq_power at ss_cold with a 4 ns clock, which moves
 no clock-to-output delay, and types out benches/seq_delays.csv and
 benches/seq_delays.spice (to 10 ps) and rtl/fagus_seq_delays.svh (in steps of
-100 ps) with scripts/gen_seq_delays.py, then the macro_pattern stimulus,
-whose time points lead each step by 5 ps. The same figures are used at every
-corner.
+100 ps) with scripts/gen_seq_delays.py, then the macro_pattern stimulus. The
+same figures are used at every corner.
 
-The wrapper's steps are coarse because every moment at which its outputs
-change costs the macro transients time. A three-word march of macro_pattern
-at tt read all 24 bits in each of these runs:
+Every change of a wrapper output needs a time point 5 ps ahead of it in the
+macro transient, or the co-simulation stops on a time reversal, so
+scripts/gen_pattern.py replays the stimulus through the wrapper in Icarus and
+places a point before each change. The wrapper's steps are coarse because
+each distinct moment costs the transient time. A three-word march of
+macro_pattern at tt read all 24 bits in each of these runs, and ngspice's
+own count of transient iterations does not depend on the machine's load:
 
 .. list-table::
    :header-rows: 1
 
    * - Wrapper delays
-     - Moments after an edge
+     - Time points
      - Access (ns)
-     - CPU (min)
+     - Transient iterations
    * - 1.4 ns for every output
-     - 1
+     - one after every edge
      - 4.193
-     - 0.6
+     - 6450
    * - own delays, 100 ps steps
-     - 6
+     - six after every edge
      - 3.777
-     - 1.2
+     - 11980
+   * - own delays, 100 ps steps
+     - before every change
+     - 3.795
+     - 7552
    * - own delays, 10 ps steps
-     - 19
+     - before every change
+     - 3.798
+     - 9147
+   * - own delays, 10 ps steps
+     - 19 after every edge
      - 3.783
-     - 3.4
+     - 28842
 
-Without its time points the same march stopped on time reversals in the
-co-simulation. At ss_cold the march with 100 ps steps also read 24 bits,
-with access 4.193 ns and 1.1 CPU minutes. With the 10 ps delays, phase_timing
-gave:
+Without its time points the same march stopped on time reversals. The
+committed stimulus has a point before every change and delays in 100 ps
+steps; at ss_cold that march also read 24 bits, with access 4.229 ns.
+
+With the 10 ps delays of benches/seq_delays.spice, phase_timing gave:
 
 .. list-table::
    :header-rows: 1
