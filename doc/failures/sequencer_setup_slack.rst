@@ -34,8 +34,8 @@ Steps taken
 
 Two further rewrites of the sequencer, each checked against the original
 over 10^6 random cycles in Icarus with no output differing, were run through
-the same flow and not kept, because each changes the frame logic that other
-work patches and neither closes timing: every register written in two or
+the same flow and not kept, because each rewrites the frame logic as well
+and neither closes timing: every register written in two or
 three gates from the present state (-0.59 ns), and that with a one-hot phase
 and a thermometer wake count (-0.49 ns). The flow's synthesis maps every
 input as arriving at once, so flop outputs (1.3 ns after the edge) and host
@@ -45,5 +45,5 @@ nets of five loads.
 The miss is real at transistor level. seq_power, the routed netlist as the
 kit's cells extracted from their layouts, never leaves its wake wait at
 ss_cold with a 2 ns clock (RDY never rises), and works with a 4 ns clock. The
-kit's own cell netlists, which have no inner wiring, run 1.4 to 1.6 times
-faster from clock to Q and hide it.
+kit's own cell netlists, which have no inner wiring, run about 1.4 times
+faster from clock to Q than the extracted cells and hide it.
