@@ -942,3 +942,35 @@ The sigma holds 4 mV at every crossing. The band row misses at ss_cold_passives_
      - 4.007 / 4.005
 
 model_agreement and sae_to_q_error hold at every crossing, and no record of a million reads at 25 mV had a failure.
+
+Sequencer
+---------
+
+seq_power, the routed sequencer as the kit's cells extracted from their layouts (reference note 'Sequencer flow and transistor run'), was run once a crossing by
+
+.. code-block:: sh
+
+   signoff sim signoff/crossings/crossings.toml seq_power --corner CROSSING --out build/runs/seq_power_x_CROSSING
+
+on the routed netlist and cells that ``make seq-flow`` builds from the same tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Slowest phase output (ns)
+     - Read frame energy (pJ)
+   * - ff_hot_low_supply
+     - 0.772
+     - 10.26
+   * - ss_cold_high_supply
+     - 0.835
+     - 14.56
+   * - ss_cold_passives_low
+     - none: RDY never rises
+     - none
+   * - ff_hot_passives_high
+     - 0.599
+     - 15.81
+
+At ss_cold_passives_low the sequencer never leaves its wake wait, as at ss_cold, which is its setup miss at the slow cold corner (design-failure note 'Sequencer setup slack at ss_n40C_1v60'). Every other crossing is within the 1.4 ns of sequencer_delay. The four runs took 8.6 minutes of ngspice analysis, one core each.
