@@ -76,6 +76,11 @@ Times are from the rising edge S that samples the request. The sequencer's outpu
 
 A read's word line is ended by the read timer once a replica bitline has fallen far enough, so the bitlines move a few hundred millivolts, and a read passes through the column mux's PMOS alone. The NMOS column selects are raised only in writes. Q changes after sense enable, within the read's own frame. Each sense amplifier turns its tail off as soon as its latch has decided and on again when auto-zero closes.
 
+Sleep, wake and reset
+---------------------
+
+SLP high puts the macro to sleep at the next clock edge, or at the end of the frame when an operation is in flight. The bias reference and the sense amplifier tails turn off and the offsets stored on the coupling caps are lost, while precharge holds the bitlines at the supply and the array keeps its data. When SLP falls, RDY stays low for six frames (48 ns) while the reference and the auto-zero loops settle, and the first request is taken after that. RST_N low clears every sequencer register at once and its release reaches the logic through a two-stage synchroniser, after which the macro wakes as it does from sleep. Every sequencer register resets low, so that the stored bits map to the kit's reset flip-flops with the shorter clock-to-Q. The array keeps its data through a reset.
+
 Figures
 -------
 
