@@ -1,8 +1,7 @@
 """Runs the routed sequencer as the kit's sky130_fd_sc_hd cells, extracted from their layouts, on its own supply.
 
-Usage: python3 benches/seq_power.py [FLOW_RUN] [--period-ns P]  (from signoff,
-which sets SIGNOFF_DIR and SIGNOFF_HEADER; FLOW_RUN defaults to build/seq_flow,
-and P to the macro's 2 ns)
+Usage: python3 benches/seq_power.py [FLOW_RUN]  (from signoff, which sets
+SIGNOFF_DIR and SIGNOFF_HEADER; FLOW_RUN defaults to build/seq_flow)
 """
 
 import argparse
@@ -245,9 +244,7 @@ def measure(folder, vdd, period_ns=PERIOD_NS):
 def main(argv):
     parser = argparse.ArgumentParser(description="routed sequencer as kit cells")
     parser.add_argument("run", nargs="?", type=Path, default=ROOT / "build" / "seq_flow")
-    parser.add_argument("--period-ns", type=float, default=PERIOD_NS)
-    args = parser.parse_args(argv[1:])
-    run, period_ns = args.run, args.period_ns
+    run, period_ns = parser.parse_args(argv[1:]).run, PERIOD_NS
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:

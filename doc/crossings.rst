@@ -870,7 +870,7 @@ seq_power, the routed sequencer as the kit's cells extracted from their layouts 
 
 .. code-block:: sh
 
-   signoff sim signoff/crossings/crossings.toml seq_power --corner CROSSING --out build/runs/seq_power_x_CROSSING
+   signoff sim signoff/crossings/crossings.toml seq_power --corner CROSSING --out build/runs/seq_power_v4_CROSSING
 
 on the routed netlist and cells that ``make seq-flow`` builds from the same tree.
 
@@ -881,19 +881,19 @@ on the routed netlist and cells that ``make seq-flow`` builds from the same tree
      - Slowest phase output (ns)
      - Read frame energy (pJ)
    * - ff_hot_low_supply
-     - 0.772
-     - 10.26
+     - 0.698
+     - 9.98
    * - ss_cold_high_supply
-     - 0.835
-     - 14.56
+     - 0.764
+     - 14.25
    * - ss_cold_passives_low
-     - none: RDY never rises
-     - none
+     - 1.247
+     - 9.55
    * - ff_hot_passives_high
-     - 0.599
-     - 15.81
+     - 0.538
+     - 15.34
 
-At ss_cold_passives_low the sequencer never leaves its wake wait, as at ss_cold, which is its setup miss at the slow cold corner (design-failure note 'Sequencer setup slack at ss_n40C_1v60'). Every other crossing is within the 1.4 ns of sequencer_delay. The four runs took 8.6 minutes of ngspice analysis, one core each.
+Every crossing is within the 1.4 ns of sequencer_delay. The sequencer holds no kit resistor or capacitor that its figures depend on, so ss_cold_passives_low repeats ss_cold. The four runs took 10.2 minutes of ngspice analysis, one core each, two at a time.
 
 Not run
 -------

@@ -23,26 +23,28 @@ use.
    * - Register
      - Reset level
      - Stored
-   * - phase
-     - 3
-     - phase ^ 3
-   * - wake
-     - WAKE_FRAMES
-     - wake ^ WAKE_FRAMES
+   * - phase, one-hot
+     - 4'b1000 (phase 3)
+     - phase ^ 4'b1000
+   * - wake, a thermometer code of WAKE_FRAMES bits
+     - all ones
+     - inverted
    * - sel[0]
      - 1
      - inverted
    * - bias_en
      - 1
-     - inverted
+     - inverted, in a register of its own
 
+At ss_n40C_1v60 a flop's clock-to-Q and setup leave about 0.7 ns of the 2 ns
+period for gates, so the frame logic is written register by register from
+the present state, two or three gates deep: the phase is one-hot, the wake
+count a thermometer code whose count is a shift, take is decoded from a
+registered flag (open), and RDY from the present state rather than the next.
 The outputs after reset and in every later cycle are those of the earlier
 RTL. Icarus ran the old and new modules side by side on random host traffic
 (requests, sleep and reset at random, 10^6 cycles over five seeds) and found
-no output that differed. Three more changes shorten the slow paths without
-changing an output: take is decoded from a registered flag (open), the
-request is loaded outside the frame branches, and RDY is decoded from the
-present state.
+no output that differed.
 
 Constraints
 -----------
@@ -122,14 +124,14 @@ session of its own, with the flow's extracted wiring (6_final.spef).
      - Setup slack (ns)
      - Hold slack (ns)
    * - ss_n40C_1v60
-     - -0.712
-     - 0.240
+     - -0.660
+     - 0.272
    * - ss_100C_1v60
-     - -0.430
-     - 0.358
+     - -0.464
+     - 0.385
    * - ff_n40C_1v95
-     - 0.812
-     - 0.158
+     - 0.867
+     - 0.176
 
 Detailed routing left no violation, and no slew or capacitance limit is
 broken. The setup miss is described in the design-failure note 'Sequencer
@@ -155,37 +157,32 @@ supply, the worst of all its edges.
 .. list-table::
    :header-rows: 1
 
-   * - Run
+   * - Corner
      - Read frame energy (pJ)
      - Slowest phase output (ns)
      - Fastest phase output (ns)
      - RDY rise, fall (ns)
-   * - tt, 2 ns
-     - 12.24
-     - 0.792 (bias_en)
-     - 0.542 (row2)
-     - 0.646, 0.634
-   * - ss_cold, 2 ns
-     - none
-     - none
-     - none
-     - never rises
-   * - ss_cold, 4 ns
-     - 9.69 (over four 4 ns periods)
-     - 1.356 (bias_en)
-     - 0.919 (row2)
-     - 1.110, 1.081
+   * - tt
+     - 11.95
+     - 0.720 (sel3 fall)
+     - 0.529 (wl_en rise)
+     - 0.680, 0.659
+   * - ss_cold
+     - 9.55
+     - 1.247 (sel3 fall)
+     - 0.900 (wl_en rise)
+     - 1.169, 1.123
 
-At ss_cold and 2 ns the routed sequencer never leaves its wake wait: RDY
-never rises, and of the outputs only bias_en moves, 1.27 and 1.36 ns after
-the sleep and wake edges. This is the setup miss of the design-failure note
-'Sequencer setup slack at ss_n40C_1v60' at transistor level, so the row
-sequencer_delay has no value at ss_cold. Clocked at 4 ns (``make
-seq-delays``), the same netlist works there, and its slowest output is
-within the 1.4 ns that the co-simulation had assumed, with bias_en and the
-selects slowest. The sequencer's 12.2 pJ a read, from 30 registers clocked in
-every period and 112 other cells, is about three times the read energy of the
-macro's transistors.
+The slowest output at ss_cold is within the 1.4 ns that the co-simulation
+had assumed (row sequencer_delay). The selects are slowest, as each select
+register also feeds its own hold gate. The sequencer's 12.0 pJ a read, from
+36 registers clocked in every period and 105 other cells, is about three
+times the read energy of the macro's transistors.
+
+The earlier form of the frame logic (a case on a binary phase, with open
+already added), at -0.71 ns of setup slack, never left its wake wait in
+this run at ss_cold: RDY never rose, and only bias_en moved. Clocked at 4 ns
+it worked, with its slowest output at 1.356 ns.
 
 The kit's cell netlists (libs.ref/sky130_fd_sc_hd/spice) have no inner
 wiring and no junction areas. A dfrtp_1 driving 5 fF from a 100 ps clock
@@ -208,19 +205,18 @@ same load and slew:
      - 0.620
      - 0.708 (ss_n40C_1v60)
 
-With the kit's netlists seq_power gave 8.42 pJ and 0.599 ns at tt, and at
-ss_cold a working sequencer whose slowest output was 0.984 ns, so those
-netlists hide the setup miss. The extracted cells are used.
+With the kit's netlists seq_power gave the earlier form 8.42 pJ and 0.599 ns
+at tt, and at ss_cold a working sequencer whose slowest output was 0.984
+ns, so those netlists hid its failure. The extracted cells are used.
 
 Delays in the co-simulation
 ---------------------------
 
-The outputs spread from 0.92 to 1.36 ns at ss_cold, so the co-simulation
+The outputs spread from 0.90 to 1.25 ns at ss_cold, so the co-simulation
 wrapper (rtl/fagus_seq_cosim.sv) delays each output by its own rise or fall
 figure, and phase_timing switches each of its sources at the same moments.
-``make seq-delays`` runs seq_power at ss_cold with a 4 ns clock, which moves
-no clock-to-output delay, and types out benches/seq_delays.csv and
-benches/seq_delays.spice (to 10 ps) and rtl/fagus_seq_delays.svh (in steps of
+``make seq-delays`` runs seq_power at ss_cold and types out
+benches/seq_delays.csv and benches/seq_delays.spice (to 10 ps) and rtl/fagus_seq_delays.svh (in steps of
 100 ps) with scripts/gen_seq_delays.py, then the macro_pattern stimulus. The
 same figures are used at every corner.
 
@@ -228,9 +224,10 @@ Every change of a wrapper output needs a time point 5 ps ahead of it in the
 macro transient, or the co-simulation stops on a time reversal, so
 scripts/gen_pattern.py replays the stimulus through the wrapper in Icarus and
 places a point before each change. The wrapper's steps are coarse because
-each distinct moment costs the transient time. A three-word march of
-macro_pattern at tt read all 24 bits in each of these runs, and ngspice's
-own count of transient iterations does not depend on the machine's load:
+each distinct moment costs the transient time. On the earlier form of the
+sequencer and its delays, a three-word march of macro_pattern at tt read all
+24 bits in each of these runs, and ngspice's own count of transient
+iterations does not depend on the machine's load:
 
 .. list-table::
    :header-rows: 1
@@ -260,9 +257,10 @@ own count of transient iterations does not depend on the machine's load:
      - 3.783
      - 28842
 
-Without its time points the same march stopped on time reversals. The
-committed stimulus has a point before every change and delays in 100 ps
-steps; at ss_cold that march also read 24 bits, with access 4.229 ns.
+Without its time points the same march stopped on time reversals. With the
+committed sequencer, delays and stimulus (100 ps steps, a point before every
+change) the march read 24 bits at tt (access 3.786 ns, 7317 iterations) and
+at ss_cold (4.218 ns, 7162).
 
 With the 10 ps delays of benches/seq_delays.spice, phase_timing gave:
 
@@ -273,20 +271,20 @@ With the 10 ps delays of benches/seq_delays.spice, phase_timing gave:
      - tt
      - ss_cold
    * - phase_order_read (ps)
-     - 112.0
-     - 184.6
+     - 120.6
+     - 194.9
    * - phase_order_write (ps)
-     - -21.5
-     - 66.6
+     - -21.8
+     - 66.1
    * - sense_enable_delay (ns)
-     - 0.099
-     - 0.143
+     - 0.100
+     - 0.142
    * - read_select_off (mV)
-     - 2.34
-     - 3.07
+     - 2.93
+     - 3.05
    * - write_select_order (ps)
-     - 98.9
-     - 220.7
+     - 69.4
+     - 189.2
 
 The write order at tt is the design-failure note 'Write order with the
 sequencer's own output delays'.
@@ -300,14 +298,13 @@ CPU
    * - Run
      - CPU (min)
    * - seq_flow: the flow, three timing sessions and the cell extraction
-     - 1.4
-   * - seq_power at tt
-     - 1.8
-   * - seq_power at ss_cold, which stops at the missing RDY
-     - 1.8
-   * - ``make seq-delays``, seq_power at ss_cold with a 4 ns clock
-     - 3.8
+     - 1.3
+   * - seq_power at tt, beside the ss_cold run
+     - 3.0
+   * - seq_power at ss_cold, beside the tt run
+     - 3.0
 
-seq_power spends most of its time in the 57 ns of reset and wake wait before
+The same bench on the earlier form of the sequencer took 1.8 minutes a
+corner when run alone. seq_power spends most of its time in the 57 ns of reset and wake wait before
 the first request. Its 25 ps step held the delays within 5 ps of a 10 ps
 step, which took twice as long.

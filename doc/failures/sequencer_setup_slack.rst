@@ -3,8 +3,8 @@ Sequencer setup slack at ss_n40C_1v60
 
 The routed sequencer misses setup at the slow cold library. ``make seq-flow``
 (flow/seq_flow.sh into build/seq_flow) on the RTL and flow settings described
-below gave a worst setup slack of -0.71 ns at ss_n40C_1v60, -0.43 ns at
-ss_100C_1v60 and +0.81 ns at ff_n40C_1v95, with the 5% derate, no hold miss
+below gave a worst setup slack of -0.66 ns at ss_n40C_1v60, -0.46 ns at
+ss_100C_1v60 and +0.87 ns at ff_n40C_1v95, with the 5% derate, no hold miss
 and no routing violation.
 
 Cause
@@ -31,19 +31,22 @@ Steps taken
 - No port buffers, and one clock buffer in place of the tree's two levels
   (flow/clock_one_level.tcl): the outputs' part of the miss fell from 0.3 to
   0.1 ns.
+- Every register written in two or three gates from the present state, each
+  version checked against the original over 10^6 random cycles in Icarus
+  with no output differing: -0.59 ns with a binary phase, -0.49 ns with a
+  one-hot phase and a thermometer wake count. The latter is kept. A build of
+  the same logic that differed only in comments and an unused signal gave
+  -0.66 ns, so a run of this flow moves by about 0.2 ns with the netlist's
+  names.
 
-Two further rewrites of the sequencer, each checked against the original
-over 10^6 random cycles in Icarus with no output differing, were run through
-the same flow and not kept, because each rewrites the frame logic as well
-and neither closes timing: every register written in two or
-three gates from the present state (-0.59 ns), and that with a one-hot phase
-and a thermometer wake count (-0.49 ns). The flow's synthesis maps every
-input as arriving at once, so flop outputs (1.3 ns after the edge) and host
-pins (0.5 ns) are treated alike, and the resizer adds buffers of 0.3 ns on
-nets of five loads.
+The flow's synthesis maps every input as arriving at once, so flop outputs
+(1.3 ns after the edge) and host pins (0.5 ns) are treated alike, and the
+resizer adds buffers of 0.3 ns on nets of five loads.
 
-The miss is real at transistor level. seq_power, the routed netlist as the
-kit's cells extracted from their layouts, never leaves its wake wait at
-ss_cold with a 2 ns clock (RDY never rises), and works with a 4 ns clock. The
-kit's own cell netlists, which have no inner wiring, run about 1.4 times
-faster from clock to Q than the extracted cells and hide it.
+At transistor level the kept logic works. seq_power, the routed netlist as
+the kit's cells extracted from their layouts, runs its frames at ss_cold with
+a 2 ns clock, with its slowest output at 1.247 ns, while the form at -0.71
+ns never left its wake wait there (RDY never rose). The kit's own cell
+netlists, which have no inner wiring, run about 1.4 times faster from clock
+to Q than the extracted cells and hid that failure. The row still misses on
+the kit's Liberty at ss_n40C_1v60 (1.60 V) with the 5% derate.
