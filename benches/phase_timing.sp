@@ -10,32 +10,17 @@ vphase vdd_phase 0 {vdd}
 vrest vdd_rest 0 {vdd}
 
 * sequencer outputs as the d_cosim bridge gives them: 100 ps edges through 1k
-* Read frame from the clock edge at 1.6 ns (word 1 of row 1), write frame from
-* 9.6 ns on the same word. Each output crosses half supply its own rise or fall
-* delay after its edge, as the wrapper delays it.
-.include benches/seq_delays.spice
-.param read_edge=1.6n write_edge=9.6n frame_end=17.6n ramp=100p
-.csparam read_from={read_edge} write_from={write_edge} write_to={frame_end}
-vsel_in0_src sel_in0_src 0 pwl(0 {vdd} {read_edge+seq_sel0_fall-ramp/2} {vdd} {read_edge+seq_sel0_fall+ramp/2} 0)
-vsel_in1_src sel_in1_src 0 pwl(0 0 {read_edge+seq_sel1_rise-ramp/2} 0 {read_edge+seq_sel1_rise+ramp/2} {vdd})
-vrow_in0_src row_in0_src 0 pwl(0 0 {read_edge+seq_row0_rise-ramp/2} 0 {read_edge+seq_row0_rise+ramp/2} {vdd})
-vaz_n_in_src az_n_in_src 0 pwl(0 0 {read_edge+seq_az_n_rise-ramp/2} 0 {read_edge+seq_az_n_rise+ramp/2} {vdd}
-+ {read_edge+6n+seq_az_n_fall-ramp/2} {vdd} {read_edge+6n+seq_az_n_fall+ramp/2} 0)
-vpre_n_in_src pre_n_in_src 0 pwl(0 0 {read_edge+seq_pre_n_rise-ramp/2} 0 {read_edge+seq_pre_n_rise+ramp/2} {vdd}
-+ {read_edge+4n+seq_pre_n_fall-ramp/2} {vdd} {read_edge+4n+seq_pre_n_fall+ramp/2} 0
-+ {write_edge+seq_pre_n_rise-ramp/2} 0 {write_edge+seq_pre_n_rise+ramp/2} {vdd}
-+ {write_edge+4n+seq_pre_n_fall-ramp/2} {vdd} {write_edge+4n+seq_pre_n_fall+ramp/2} 0)
-vwl_en_in_src wl_en_in_src 0 pwl(0 0 {read_edge+seq_wl_en_rise-ramp/2} 0 {read_edge+seq_wl_en_rise+ramp/2} {vdd}
-+ {read_edge+2n+seq_wl_en_fall-ramp/2} {vdd} {read_edge+2n+seq_wl_en_fall+ramp/2} 0
-+ {write_edge+seq_wl_en_rise-ramp/2} 0 {write_edge+seq_wl_en_rise+ramp/2} {vdd}
-+ {write_edge+2n+seq_wl_en_fall-ramp/2} {vdd} {write_edge+2n+seq_wl_en_fall+ramp/2} 0)
-vsae_in_src sae_in_src 0 pwl(0 0 {read_edge+2n+seq_sae_rise-ramp/2} 0 {read_edge+2n+seq_sae_rise+ramp/2} {vdd}
-+ {read_edge+4n+seq_sae_fall-ramp/2} {vdd} {read_edge+4n+seq_sae_fall+ramp/2} 0)
-viso_in_src iso_in_src 0 pwl(0 0 {write_edge+seq_iso_rise-ramp/2} 0 {write_edge+seq_iso_rise+ramp/2} {vdd}
-+ {write_edge+6n+seq_iso_fall-ramp/2} {vdd} {write_edge+6n+seq_iso_fall+ramp/2} 0)
-vwde_in_src wde_in_src 0 pwl(0 0 {write_edge+seq_wde_rise-ramp/2} 0 {write_edge+seq_wde_rise+ramp/2} {vdd}
-+ {write_edge+4n+seq_wde_fall-ramp/2} {vdd} {write_edge+4n+seq_wde_fall+ramp/2} 0)
-vwdata_in_src wdata_in_src 0 pwl(0 0 {write_edge+seq_wdata0_rise-ramp/2} 0 {write_edge+seq_wdata0_rise+ramp/2} {vdd})
+* Read frame from 3 ns (word 1 of row 1), write frame from 11 ns on the same word.
+vsel_in0_src sel_in0_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+vsel_in1_src sel_in1_src 0 pwl(0 0 3n 0 3.1n {vdd})
+vrow_in0_src row_in0_src 0 pwl(0 0 3n 0 3.1n {vdd})
+vaz_n_in_src az_n_in_src 0 pwl(0 0 3n 0 3.1n {vdd} 9n {vdd} 9.1n 0)
+vpre_n_in_src pre_n_in_src 0 pwl(0 0 3n 0 3.1n {vdd} 7n {vdd} 7.1n 0 11n 0 11.1n {vdd} 15n {vdd} 15.1n 0)
+vwl_en_in_src wl_en_in_src 0 pwl(0 0 3n 0 3.1n {vdd} 5n {vdd} 5.1n 0 11n 0 11.1n {vdd} 13n {vdd} 13.1n 0)
+vsae_in_src sae_in_src 0 pwl(0 0 5n 0 5.1n {vdd} 7n {vdd} 7.1n 0)
+viso_in_src iso_in_src 0 pwl(0 0 11n 0 11.1n {vdd} 17n {vdd} 17.1n 0)
+vwde_in_src wde_in_src 0 pwl(0 0 11n 0 11.1n {vdd} 15n {vdd} 15.1n 0)
+vwdata_in_src wdata_in_src 0 pwl(0 0 11n 0 11.1n {vdd})
 rsel_in0 sel_in0_src sel_in0 1k
 rsel_in1 sel_in1_src sel_in1 1k
 rsel_in2 0 sel_in2 1k
@@ -93,14 +78,6 @@ let iso_fall = missing
 let read_energy = missing
 let write_energy = missing
 let read_sel_max = missing
-let az_at = missing
-let pre_at = missing
-let wl_at = missing
-let iso_at = missing
-let sel_at = missing
-let pre_write_at = missing
-let wde_at = missing
-let wl_write_at = missing
 
 option klu
 tran 20p 19n
@@ -124,25 +101,14 @@ meas tran wl_rise_write trig v(wl_en_in_src) val=$&half rise=2 targ v(xcore.wl1)
 meas tran wde_fall trig v(wde_in_src) val=$&half fall=1 targ v(xcore.wde) val=$&half fall=1
 meas tran iso_fall trig v(iso_in_src) val=$&half fall=1 targ v(xcore.iso) val=$&half fall=1
 
-* moments of the events whose order is judged, since each sequencer output
-* leaves its edge at its own time
-meas tran az_at when v(xcore.az_n)=$&half rise=1
-meas tran pre_at when v(xcore.pre_n)=$&half rise=1
-meas tran wl_at when v(xcore.wl1)=$&half rise=1
-meas tran iso_at when v(xcore.iso)=$&half rise=1
-meas tran sel_at when v(xcore.sel1)=$&half rise=1
-meas tran pre_write_at when v(xcore.pre_n)=$&half rise=2
-meas tran wde_at when v(xcore.wde)=$&half rise=1
-meas tran wl_write_at when v(xcore.wl1)=$&half rise=2
-
 * the nmos column selects stay off through the read frame
 let sel_pair = max(v(xcore.sel0), v(xcore.sel1))
-meas tran read_sel_max max sel_pair from=$&read_from to=$&write_from
+meas tran read_sel_max max sel_pair from=3n to=11n
 
 * energy of each frame
 let phase_power = -v(vdd_phase) * i(vphase)
-meas tran read_energy integ phase_power from=$&read_from to=$&write_from
-meas tran write_energy integ phase_power from=$&write_from to=$&write_to
+meas tran read_energy integ phase_power from=3n to=11n
+meas tran write_energy integ phase_power from=11n to=19n
 
 let delays = vector(17)
 let delays[0] = az_rise
@@ -162,16 +128,7 @@ let delays[13] = wde_rise
 let delays[14] = wl_rise_write
 let delays[15] = wde_fall
 let delays[16] = iso_fall
-let moments = vector(8)
-let moments[0] = az_at
-let moments[1] = pre_at
-let moments[2] = wl_at
-let moments[3] = iso_at
-let moments[4] = sel_at
-let moments[5] = pre_write_at
-let moments[6] = wde_at
-let moments[7] = wl_write_at
-if vecmin(delays) > 0 & vecmin(moments) > 0 & read_energy > 0 & write_energy > 0 & read_sel_max > -0.5
+if vecmin(delays) > 0 & read_energy > 0 & write_energy > 0 & read_sel_max > -0.5
   let az_rise_ns = az_rise * 1e9
   let pre_rise_ns = pre_rise * 1e9
   let wl_rise_ns = wl_rise * 1e9
@@ -188,15 +145,16 @@ if vecmin(delays) > 0 & vecmin(moments) > 0 & read_energy > 0 & write_energy > 0
   let wde_fall_ns = wde_fall * 1e9
   let iso_fall_ns = iso_fall * 1e9
   let gaps = vector(2)
-  let gaps[0] = pre_at - az_at
-  let gaps[1] = wl_at - pre_at
+  let gaps[0] = pre_rise - az_rise
+  let gaps[1] = wl_rise - pre_rise
   let read_order_ps = vecmin(gaps) * 1e12
   let gaps = vector(3)
-  let gaps[0] = pre_write_at - iso_at
-  let gaps[1] = wde_at - pre_write_at
-  let gaps[2] = wl_write_at - pre_write_at
+  let gaps[0] = pre_rise_write - iso_rise
+  let gaps[1] = wde_rise - pre_rise_write
+  let gaps[2] = wl_rise_write - pre_rise_write
   let write_order_ps = vecmin(gaps) * 1e12
-  let write_select_ps = (wde_at - sel_at) * 1e12
+  * iso_in and wde_in leave on the same edge, so their delays subtract
+  let write_select_ps = (wde_rise - sel_rise) * 1e12
   let read_sel_mv = read_sel_max * 1e3
   let phase_read_pj = read_energy * 1e12
   let phase_write_pj = write_energy * 1e12

@@ -212,82 +212,11 @@ ns, so those netlists hid its failure. The extracted cells are used.
 Delays in the co-simulation
 ---------------------------
 
-The outputs spread from 0.90 to 1.25 ns at ss_cold, so the co-simulation
-wrapper (rtl/fagus_seq_cosim.sv) delays each output by its own rise or fall
-figure, and phase_timing switches each of its sources at the same moments.
-``make seq-delays`` runs seq_power at ss_cold and types out
-benches/seq_delays.csv and benches/seq_delays.spice (to 10 ps) and rtl/fagus_seq_delays.svh (in steps of
-100 ps) with scripts/gen_seq_delays.py, then the macro_pattern stimulus. The
-same figures are used at every corner.
-
-Every change of a wrapper output needs a time point 5 ps ahead of it in the
-macro transient, or the co-simulation stops on a time reversal, so
-scripts/gen_pattern.py replays the stimulus through the wrapper in Icarus and
-places a point before each change. The wrapper's steps are coarse because
-each distinct moment costs the transient time. On the earlier form of the
-sequencer and its delays, a three-word march of macro_pattern at tt read all
-24 bits in each of these runs, and ngspice's own count of transient
-iterations does not depend on the machine's load:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Wrapper delays
-     - Time points
-     - Access (ns)
-     - Transient iterations
-   * - 1.4 ns for every output
-     - one after every edge
-     - 4.193
-     - 6450
-   * - own delays, 100 ps steps
-     - six after every edge
-     - 3.777
-     - 11980
-   * - own delays, 100 ps steps
-     - before every change
-     - 3.795
-     - 7552
-   * - own delays, 10 ps steps
-     - before every change
-     - 3.798
-     - 9147
-   * - own delays, 10 ps steps
-     - 19 after every edge
-     - 3.783
-     - 28842
-
-Without its time points the same march stopped on time reversals. With the
-committed sequencer, delays and stimulus (100 ps steps, a point before every
-change) the march read 24 bits at tt (access 3.786 ns, 7317 iterations) and
-at ss_cold (4.218 ns, 7162).
-
-With the 10 ps delays of benches/seq_delays.spice, phase_timing gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - tt
-     - ss_cold
-   * - phase_order_read (ps)
-     - 120.6
-     - 194.9
-   * - phase_order_write (ps)
-     - -21.8
-     - 66.1
-   * - sense_enable_delay (ns)
-     - 0.100
-     - 0.142
-   * - read_select_off (mV)
-     - 2.93
-     - 3.05
-   * - write_select_order (ps)
-     - 69.4
-     - 189.2
-
-The write order at tt is the design-failure note 'Write order with the
-sequencer's own output delays'.
+The outputs spread from 0.90 to 1.25 ns at ss_cold. A wrapper that delayed
+each output by its own figure from that run was tried and dropped (notes
+'Co-simulation with per-output delays' and 'Write order with the
+sequencer's own output delays'), so the co-simulation gives every output
+1.4 ns, above the slowest output of every seq_power run.
 
 CPU
 ---

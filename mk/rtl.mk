@@ -3,9 +3,9 @@ RTL_BUILD := build/rtl
 .PHONY: seq_cosim seq_bench seq-bench-run
 seq_cosim: $(RTL_BUILD)/fagus_seq_cosim.vvp
 
-$(RTL_BUILD)/fagus_seq_cosim.vvp: rtl/fagus_seq_cosim.sv rtl/fagus_seq.sv rtl/fagus_seq_delays.svh
+$(RTL_BUILD)/fagus_seq_cosim.vvp: rtl/fagus_seq_cosim.sv rtl/fagus_seq.sv
 	@mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -Wall -Wno-timescale -I rtl -s fagus_seq_cosim -o $@ $(filter %.sv,$^)
+	iverilog -g2012 -Wall -Wno-timescale -s fagus_seq_cosim -o $@ $^
 
 # self-checking sequencer bench around the model
 seq_bench: $(RTL_BUILD)/seq_bench.vvp

@@ -9,10 +9,10 @@ module fagus_seq_cosim (
     output logic [19:0] phases
 );
 
-    // Each output lags the clock by its own rise or fall delay, measured on
-    // the routed sequencer as the kit's cells at ss_cold. The same figures
-    // are used at every corner.
-    `include "fagus_seq_delays.svh"
+    // Every output lags the clock by 1.4 ns, the kit clock buffer, flip-flop
+    // and output buffer at ss_n40C_1v60. The same figure is used at every
+    // corner until the routed netlist is simulated.
+    localparam realtime CLOCK_TO_OUT = 1.4ns;
 
     logic [19:0] early;
 
@@ -41,12 +41,9 @@ module fagus_seq_cosim (
     // The reset values are passed at time zero without the delay. Twenty
     // outputs leaving the unknown level together at 1.4 ns made ngspice
     // reject steps that the Verilog time had already passed.
-    for (genvar i = 0; i < 20; i++) begin : delay
-        always @(early[i]) begin
-            if ($realtime == 0)         phases[i] = early[i];
-            else if (early[i] === 1'b1) phases[i] <= #(rise_delay(i)) early[i];
-            else                        phases[i] <= #(fall_delay(i)) early[i];
-        end
+    always @(early) begin
+        if ($realtime == 0) phases = early;
+        else                phases <= #(CLOCK_TO_OUT) early;
     end
 
 endmodule

@@ -6,9 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "scripts"))
 
-import gen_seq_delays  # noqa: E402
 import seq_power as bench  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -64,36 +62,3 @@ def test_unknown_cell_fails():
 def test_spef_without_unit_fails():
     with pytest.raises(bench.BenchError):
         bench.read_spef("*D_NET *1 0.1\n")
-
-
-def log_text(skip=None, bad=None):
-    lines = []
-    for name in gen_seq_delays.PHASES:
-        if name == skip:
-            continue
-        rise = 2.5 if name == bad else 0.7
-        lines += [f"seq_{name}_rise_ns = {rise}", f"seq_{name}_fall_ns = 0.6"]
-    return "\n".join(lines) + "\n"
-
-
-def test_delay_table_keeps_rise_and_fall_apart():
-    delays = gen_seq_delays.read_delays(log_text())
-    assert delays["sel0"] == pytest.approx((0.7, 0.6))
-    text = gen_seq_delays.wrapper(delays)
-    assert "19: rise_delay = 0.7;  // rdy" in text and "0: fall_delay = 0.6;  // bias_en" in text
-
-
-def test_table_keeps_10_ps_and_the_wrapper_100_ps():
-    delays = gen_seq_delays.read_delays(log_text().replace("seq_sae_rise_ns = 0.7", "seq_sae_rise_ns = 0.7449"))
-    assert delays["sae"][0] == pytest.approx(0.74)
-    assert gen_seq_delays.cosim_delays(delays)["sae"][0] == pytest.approx(0.7)
-
-
-def test_delay_table_with_an_output_missing_fails():
-    with pytest.raises(ValueError):
-        gen_seq_delays.read_delays(log_text(skip="iso"))
-
-
-def test_delay_beyond_a_period_fails():
-    with pytest.raises(ValueError):
-        gen_seq_delays.read_delays(log_text(bad="wde"))
