@@ -157,12 +157,12 @@ The fourth review read the macro that met every binding row on the schematic sli
      - With the configurations run one after the other, the extracted slice slowing every bench that holds it, and the new benches, CI passes 30 minutes on 8 cores.
      - serious
      - macro_pattern was timed at tt on the extracted slice before the other benches moved onto it. Each bench that holds the slice keeps about 10 % of growth, slice_offset is budgeted from sa_offset's time, and sense_slice.toml runs beside fagus.toml, so that its single-thread DRC, LVS and extraction overlap the macro's benches.
-     - The CI run of commit a7e0b64 and the README's CPU table. macro_pattern at tt on the extracted slice printed 13.3 to 15.0 CPU minutes when timed alone, but in CI the benches that hold the slice grew 40 to 75 %, and .ci/run took 30.3 minutes with 242.7 core-minutes, then 33.7 minutes with 266.7 in the CI run of f8a749e, so this case stands on the pending list (ci_time)
+     - The CI run of commit 6cd5a45 and the reference note 'CPU of each bench': 22.5 minutes of wall time, about 164 core-minutes, every bench within its line. Before the searches stopped expanding their netlists again at every step, the CI runs of a7e0b64 and f8a749e took 30.3 and 33.7 minutes
    * - U2
      - sel[0] and bias_en reset high and map to dfstp, whose clock-to-Q at ss_n40C_1v60 is about twice dfrtp's, so the column-0 select can reach the bitlines after the word line.
      - serious
      - Every phase register resets low, storing the inverted value where the reset level is high. seq_power prints the rise and fall delay of every phase output, and d_cosim takes per-output delays from it where they spread.
-     - seq_power and phase_timing, with the sequencer flow (still to come, on the pending list)
+     - seq_flow, seq_power and phase_timing in the CI run of commit 6cd5a45: every register resets low, and the routed sequencer's slowest output at ss_cold is 1.247 ns as the kit's cells extracted from their layouts, under the 1.4 ns of the co-simulation (project row sequencer_delay). A wrapper with each output's own delay was tried and dropped (notes 'Co-simulation with per-output delays' and 'Write order with the sequencer's own output delays'). The sequencer misses setup in the kit's ss_n40C_1v60 Liberty by 0.66 ns, which stands on the pending list (note 'Sequencer setup slack at ss_n40C_1v60')
    * - U3
      - slice_offset is a sigma row, so a systematic offset from the layout passes every row up to about 18 mV.
      - serious
@@ -172,12 +172,12 @@ The fourth review read the macro that met every binding row on the schematic sli
      - Most of the access time is the period and the sequencer delay that model and transistors share, so neither model figure can fail, and the auto-zero fault moves neither.
      - serious
      - model_check compares the part after sense enable as its own row, takes the sequencer and sae-driver delays as separate inputs, and reports the split for a 1e-6 failure rate on the die. The model's own test fails with its latch term zeroed or doubled.
-     - model_check and the model's test (still to come, on the pending list)
+     - model_check in the CI run of commit 6cd5a45: sae_to_q_error 0.22 to 7.29 % and model_agreement 0.04 to 1.49 % over five corners and two seeds, split_1e6_mv 6.87 to 13.33 mV. tests/test_model.py fails with the latch term zeroed or doubled. With the auto-zero fault applied to the schematic slice, by hand at tt, the split for a 1e-6 failure rate moved from 7.73 and 6.96 mV to 16.51 and 9.41 mV on the two dies (reference note 'Read model')
    * - U5
      - The kit draws mismatch in netlist expansion order, so the same seed is another die in two decks.
      - serious
      - Every deck of model_check holds one read-path netlist with the slice first, and each prints a fingerprint of its die.
-     - model_check (still to come, on the pending list)
+     - model_check in the CI run of commit 6cd5a45: every run of a die printed the same fingerprint, and the bench fails when two differ by more than 0.1 mV
    * - U6
      - On a normal read the high preamplifier output rose 0.11 to 0.20 V above the supply after the decision, while preamp_overshoot was taken on the 25 mV reads alone.
      - serious

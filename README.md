@@ -18,7 +18,7 @@ RDY <-----                                       v                              
 Results
 -------
 
-Figures from `signoff run` on signoff/fagus.toml and signoff/sense_slice.toml in the CI run of commit f8a749e (`.ci/run` on a clean clone beside a copy of the shared folder, 8 cores, 33.7 minutes of wall time; the run of a7e0b64 before it, with the read window not yet remade, took 30.3 minutes), at the five corners of the specification unless a row names fewer. Worst is the worst corner, or the worst sample where the row takes each sample.
+Figures from `signoff run` on signoff/fagus.toml and signoff/sense_slice.toml in the CI run of commit 6cd5a45 (`.ci/run` on a clean clone beside a copy of the shared folder, 8 cores, 22.5 minutes of wall time), at the five corners of the specification unless a row names fewer. Worst is the worst corner, or the worst sample where the row takes each sample.
 
 The drawn slice's extracted netlist (C only) replaces the slice in macro_pattern, macro_standby, slice_read, slice_wake, read_timing and phase_timing, while the array, decoder, read timer, phase drivers and bias stay schematic. signoff labels such a row "on the schematic" because the bench holds schematic cells beside the extracted slice. sa_offset and sa_loop run the amplifier's schematic, as the specification sets its offset on the schematic.
 
@@ -29,10 +29,10 @@ The drawn slice's extracted netlist (C only) replaces the slice in macro_pattern
 | access_time, clock edge to valid Q | at most 5 ns | 4.63 ns (ss_cold) | 4.03 to 4.63 ns; 4.20 ns at tt | met, extracted slice |
 | read_energy per word at tt | at most 3.5 pJ | 3.964 pJ | | missed, extracted slice; pending (note 'Read energy on the extracted slice') |
 | read_25mv, read errors of 40 seeds | 0 | 0 | 0 at every corner | met, extracted slice |
-| read_split at sense enable | at most 25 mV | 24.73 mV (fs_hot, sample 13) | 23.62 to 24.73 mV | met, extracted slice |
+| read_split at sense enable | at most 25 mV | 24.75 mV (tt) | 23.45 to 24.75 mV | met, extracted slice |
 | sa_offset after compensation, sigma of 40 seeds | at most 4 mV | 2.18 mV (ss_cold) | 1.41 to 2.18 mV | met, schematic |
 | sa_offset_tt, the same at tt alone, for the auto-zero fault (project row) | at most 4 mV | 1.41 mV | | met, schematic |
-| sa_offset_raw before compensation, sigma of 40 seeds | stretch | 10.51 mV (ss_cold) | 8.51 to 10.51 mV | measured, schematic |
+| sa_offset_raw before compensation, sigma of 40 seeds | stretch | 10.51 mV (ss_cold) | 8.29 to 10.51 mV | measured, schematic |
 | slice_offset after compensation, sigma of 40 seeds at tt (sense_slice.toml) | at most 4 mV | 2.70 mV | | met, extracted slice |
 | slice_offset_corners, the same at tt, ss_cold and fs_hot (project row) | at most 4 mV | 3.92 mV (ss_cold) | 2.70 to 3.92 mV | met, extracted slice |
 | slice_offset_band, mean plus and minus 3 sigma (project row) | -12 to 12 mV | -13.42 mV (fs_hot) | -13.42 to 10.08 mV; -13.41 mV at ss_cold | missed at fs_hot and ss_cold; pending (note 'Slice offset: preamplifier gain lost to the drawn output wiring') |
@@ -49,7 +49,7 @@ The drawn slice's extracted netlist (C only) replaces the slice in macro_pattern
 | wake_read, errors in the first accepted read after sleep (project row) | 0 | 0 | 0 at every corner | met, extracted slice |
 | wake_split in that read (project row) | at most 25 mV | 24.05 mV (fs_hot) | 23.58 to 24.05 mV | met, extracted slice |
 | autozero_settling to 1 % of a 20 mV step (project row) | at most 2 ns | 1.89 ns (ss_cold) | 1.10 to 1.89 ns | met |
-| preamp_overshoot, preamplifier outputs above the supply in the 25 mV reads, 40 seeds (project row) | at most 0.2 V | 0.022 V (ss_cold, sample 29) | | met, extracted slice |
+| preamp_overshoot, preamplifier outputs above the supply in the 25 mV reads, 40 seeds (project row) | at most 0.2 V | 0.023 V (ss_cold) | | met, extracted slice |
 | preamp_overshoot_normal, the same on read_timing's normal read, 20 seeds (project row) | at most 0.2 V | 0.014 V (ss_cold, sample 13) | | met, extracted slice |
 | normal_split at sense enable of a normal read, 20 seeds (project row) | at least 50 mV | 123.3 mV (fs_hot, sample 3) | 123.3 to 318.5 mV | met, extracted slice |
 | typical_swing of the read bitline at tt (project row) | stretch, at most 300 mV | 222.8 mV | | met, extracted slice |
@@ -59,23 +59,45 @@ The drawn slice's extracted netlist (C only) replaces the slice in macro_pattern
 | read_select_off, nmos column selects in a read frame (project row) | at most 100 mV | 3.6 mV (ff_hot) | | met, extracted slice |
 | write_select_order, nmos select ahead of wde (project row) | at least 0 ps | 181.2 ps (ff_hot) | 181.2 to 360.4 ps | met, extracted slice |
 | amp_read_energy, one slice's amplifier pin per read, mean of 40 seeds | stretch | 561 fJ at tt | | measured, extracted slice |
+| model_agreement, model access time against the transistors, same die, 2 seeds | at most 15 % | 1.49 % (fs_hot) | 0.04 to 1.49 % | met, model and extracted slice |
+| sae_to_q_error, the same from sae to Q (project row) | at most 15 % | 7.29 % (fs_hot) | 0.22 to 7.29 % | met, model and extracted slice |
+| model_failure_rate at a 25 mV split over 10^6 reads | stretch | 0 | 0 on every die | measured, model |
+| model_split_1e6, split for a 1e-6 failure rate on the die | stretch | 13.33 mV (fs_hot) | 6.87 to 13.33 mV | measured, model |
+| sequencer_bench, failures of the self-checking testbench | 0 | 0 | | met, RTL around the model |
+| sequencer_reset, unknown outputs after reset | 0 | 0 | | met, RTL |
+| sequencer_setup_slack, slow and fast libraries, 5 % derate | at least 0 ns | -0.660 ns (ss_n40C_1v60) | -0.46 ns at ss_100C_1v60, +0.87 ns at ff_n40C_1v95 | missed; pending (note 'Sequencer setup slack at ss_n40C_1v60') |
+| sequencer_hold_slack | at least 0 ns | 0.176 ns | | met, routed |
+| sequencer_route, violations after detailed routing | 0 | 0 | | met, routed |
+| sequencer_delay, slowest phase output at ss_cold, kit cells (project row) | at most 1.4 ns | 1.247 ns | | met, routed and extracted cells |
+| sequencer_read_energy at tt, kit cells | stretch | 11.95 pJ | | measured, routed and extracted cells |
 | bias_read_energy, the bias reference per read, mean of 40 seeds | stretch | 63 fJ at tt | | measured |
 
-The sequencer rows and model_agreement have no bench yet and stand on the pending list.
-
-All three faults are caught in that run. The auto-zero switch gate on the wrong phase (tests/faults/autozero_phase.patch) gave 8.50 mV on sa_offset_tt against 4 mV. The pull-downs drawn with the pass gates' long channel and the pass gates at the minimum length (tests/faults/cell_sizes.patch) gave 57.5 mV on read_snm_tt against 60 mV, a narrow catch that any change to the cell must recheck. The preamplifier input finger drawn without its poly contact (tests/faults/preamp_contact.patch) failed lvs of sense_slice, with one more nfet and one more net in the layout. The lowest retention samples at the other corners are ss_cold 1.118 V, ff_hot 0.877 V, sf_cold 1.063 V and fs_hot 0.910 V. The spread and its long upper tail come from the floating bitline of the ramp method (note 'Bitcell retention on the slow ramp').
+All four faults are caught in that run. The auto-zero switch gate on the wrong phase (tests/faults/autozero_phase.patch) gave 8.50 mV on sa_offset_tt against 4 mV. The pull-downs drawn with the pass gates' long channel and the pass gates at the minimum length (tests/faults/cell_sizes.patch) gave 57.5 mV on read_snm_tt against 60 mV, a narrow catch that any change to the cell must recheck. The preamplifier input finger drawn without its poly contact (tests/faults/preamp_contact.patch) failed lvs of sense_slice. Sense enable one period early (tests/faults/sae_early.patch) failed sequencer_bench with 8108 failures. The lowest retention samples at the other corners are ss_cold 1.118 V, ff_hot 0.877 V, sf_cold 1.063 V and fs_hot 0.910 V. The spread and its long upper tail come from the floating bitline of the ramp method (note 'Bitcell retention on the slow ramp').
 
 macro_pattern in that run, per corner: 512 correct bits, 132 reads, and
 
 | Corner | access_ns | energy_pj | CPU minutes |
 |---|---|---|---|
-| tt | 4.20 | 3.964 | 22.0 |
-| ss_cold | 4.63 | 3.118 | 21.5 |
-| ff_hot | 4.03 | 5.160 | 21.5 |
-| sf_cold | 4.43 | 3.038 | 22.9 |
-| fs_hot | 4.48 | 3.334 | 21.2 |
+| tt | 4.20 | 3.964 | 15.8 |
+| ss_cold | 4.63 | 3.118 | 15.0 |
+| ff_hot | 4.03 | 5.160 | 15.8 |
+| sf_cold | 4.43 | 3.038 | 15.8 |
+| fs_hot | 4.48 | 3.334 | 14.8 |
 
-The CPU minutes are ngspice's own total analysis time of each run (`rusage all`), in a CI run that kept ten simulations on eight cores for its first eight minutes. With three other simulations on the machine, `signoff sim signoff/fagus.toml macro_pattern --corner tt -j 1` on the same circuit printed 15.0 CPU minutes, and an earlier drawing of the slice run alone printed 13.3, against 14.6 on the schematic slice in the CI run of f062181. The bench's time-out is 100 minutes. The deck's solver options were chosen on a short march against ngspice's default tolerances (design-failure note 'Macro pattern run time').
+The CPU minutes are ngspice's own analysis time of each run (`rusage all`). The sequencer runs in the macro benches as RTL in d_cosim, with every output 1.4 ns after the clock, which is above the slowest output of the routed sequencer at every corner that seq_power ran. Its own energy, 11.95 pJ a read at tt from seq_power, is printed beside energy_pj and not folded into it.
+
+Core-minutes of each bench in the same run, against the plan's lines (reference note 'CPU of each bench' has them by corner):
+
+| Bench | Core-minutes | Plan line |
+|---|---|---|
+| macro_pattern | 78.0 | 80 |
+| slice_read | 30.6 | 42 |
+| sa_offset and the auto-zero fault | 14.2 + 3.1 | 28 |
+| slice_offset (sense_slice.toml) | 9.8 | 15 |
+| read_timing | 6.9 | 9 |
+| model_check | 3.7 of ngspice, and the model's Icarus record | 10 |
+| seq_bench, seq_flow and seq_power | 1.1 (flow) + 3.9 (seq_power) + Icarus | 10 |
+| cell_srrv, phase_timing, macro_standby, slice_wake, cell_snm, sa_loop, the cell fault | 12.5 | 16 with DRC, LVS and extraction |
 
 Drawn sense slice
 -----------------
@@ -91,7 +113,7 @@ The figures that moved between the schematic slice with its estimated loads and 
 | energy_slice_pj at tt, four slices | 1.463 (earlier amplifier) | 2.208 | macro_pattern at tt; schematic from the CI run of f062181 |
 | amp_energy_fj at tt, one slice | 381 | 561 | slice_read, 40 seeds |
 | normal_split_mv at tt, nominal | 310.7 | 180.4 | read_timing --samples 0 |
-| offset sigma at tt / ss_cold, 40 seeds | 1.41 / 2.18 (sa_offset) | 2.70 / 3.92 (slice_offset) | CI run of f8a749e |
+| offset sigma at tt / ss_cold, 40 seeds | 1.41 / 2.18 (sa_offset) | 2.70 / 3.92 (slice_offset) | CI runs of f8a749e and 6cd5a45 |
 | nominal offset at tt / ss_cold | 0.02 / -0.04 | -1.24 / -1.74 | slice_offset, mismatch off |
 | preamplifier gain at sense enable, ss_cold | 3.47 | 2.03 | probe of the nominal slice_offset deck |
 
@@ -116,7 +138,7 @@ Use
 
 The project needs `signoff`, the sign-off command of this workplace. It judges the benches against the locked limits, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending.
 
-It also needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pip, and the SKY130 PDK under PDK_ROOT. Each make target that runs Python installs the packages in requirements.txt (numpy and pytest) first, so both commands below work alone on a fresh machine.
+It also needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenSTA and its stock flow under FLOW_HOME, flock, Python 3 with pip, and the SKY130 PDK under PDK_ROOT. Each make target that runs Python installs the packages in requirements.txt (numpy and pytest) first, so both commands below work alone on a fresh machine.
 
 The main job, the whole macro writing and reading its pattern at the typical corner:
 
@@ -126,7 +148,7 @@ The tests (pytest, then `signoff run` on both configurations in signoff/, the dr
 
     make test
 
-`.ci/run` installs the tools that are missing and calls `make test`, which builds the sequencer and the slice's GDS from source. The studies behind the figures below are make targets that CI does not run:
+`.ci/run` installs the tools that are missing and calls `make test`, which builds the sequencer's simulations and the slice's GDS from source. The seq_flow bench takes the sequencer through the stock flow into build/seq_flow, and seq_power simulates that routed netlist. The studies behind the figures below are make targets that CI does not run:
 
 | Target | What it runs |
 |---|---|
@@ -135,8 +157,10 @@ The tests (pytest, then `signoff run` on both configurations in signoff/, the dr
 | `make residue-study` | the offset residue by device group, scratch runs with mismatch off |
 | `python3 scripts/retention_study.py CORNER...` | the slow-ramp retention with one threshold offset at a time (note 'Bitcell retention on the slow ramp') |
 | `make layout-plot` | doc/sense_slice.png from the slice's GDS |
+| `make datasheet-plots` | the datasheet's curves in doc/ from the last `signoff run` on fagus.toml (needs matplotlib, which it installs) |
+| `make seq-flow` | the sequencer through the stock OpenROAD flow into build/seq_flow |
 
-The corner crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, and the kit's passives against its transistors) are corners of signoff/crossings/crossings.toml, which CI never runs. doc/crossings.rst gives each run's command and figures. `python3 -m meas.bench_cpu build/signoff/fagus/spec CORNER...` sums each bench's core-minutes by corner from the last line that every deck prints.
+The corner crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, and the kit's passives against its transistors) are corners of signoff/crossings/crossings.toml and, for the drawn slice, signoff/crossings/slice_crossings.toml, which CI never runs. doc/crossings.rst gives each run's command and figures. `python3 -m meas.bench_cpu build/signoff/fagus/spec CORNER...` sums each bench's core-minutes by corner from the last line that every deck prints.
 
 Layout of the tree
 ------------------
@@ -145,9 +169,11 @@ Layout of the tree
 |---|---|
 | cells/ | one SPICE subcircuit a block; cells/array.spice is typed out by scripts/gen_array.py |
 | rtl/ | the sequencer, and the thin wrapper that d_cosim runs in the benches |
+| model/ | the real-number model of a read, which model_check and the sequencer's testbench run in Icarus |
+| flow/ | the sequencer's settings and script for the stock OpenROAD flow |
 | layout/ | the Magic script that draws the sense slice, and the column pitch it is drawn to |
 | benches/ | ngspice testbenches; the pattern stimulus and the slice column loads are typed out by scripts/ |
 | meas/ | Python measurements that a deck cannot make, with their tests in tests/ |
 | signoff/ | the macro's configuration (fagus.toml) and the drawn slice's (sense_slice.toml), the locked limits they include, the pending list, and the crossings' configuration in signoff/crossings/ |
 | scripts/ | generators of the typed-out netlists and tables, and the studies |
-| doc/ | the design review table, the datasheet notes and one note for each design failure |
+| doc/ | the datasheet, the reference notes, the design review table and one note for each design failure |
