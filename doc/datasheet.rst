@@ -53,7 +53,7 @@ After RST_N is released, and after SLP falls, RDY stays low for six frames (48 n
 Frame
 -----
 
-Times are from the rising edge S that samples the request. The sequencer's outputs leave 1.4 ns after each edge, and the phase drivers set the order of the events that leave one edge.
+Times are from the rising edge S that samples the request. The sequencer's outputs leave at most 1.4 ns after each edge (section Timing), and the phase drivers set the order of the events that leave one edge.
 
 .. list-table::
    :header-rows: 1
