@@ -131,6 +131,7 @@ Reference notes
 | doc/bench_cpu.md | each bench's core-minutes by corner against the plan's lines |
 | doc/crossings.rst | the shortest benches at the four corner crossings |
 | doc/design_review.rst | the design review table |
+| doc/release_run.rst | the verdicts of `signoff run --release` on both configurations |
 | doc/failures/ | one note for each design failure, with its cause and fix |
 
 Use
