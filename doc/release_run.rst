@@ -1,7 +1,7 @@
 Release run
 ===========
 
-``signoff run signoff/fagus.toml --release`` and ``signoff run signoff/sense_slice.toml --release -j 2`` were run once, side by side, on a clean clone of commit 85bdd71 after ``make all python``. The clone had no copy of the shared folder beside it, so both printed lock as N/A. With --release a pending row excuses nothing, so each row that stands on signoff/pending fails.
+``signoff run signoff/fagus.toml --release`` and ``signoff run signoff/sense_slice.toml --release -j 2`` were run once, side by side, on a clean clone of commit 6cd5a45, the commit of the CI run, after ``make all python``. The clone had no copy of the shared folder beside it, so both printed lock as N/A. With --release a pending row excuses nothing, so each row that stands on signoff/pending fails.
 
 .. list-table::
    :header-rows: 1
