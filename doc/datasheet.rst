@@ -86,7 +86,7 @@ Timing
 
 CLK runs at 500 MHz, so a frame is 8 ns. The host may change CEN_N, WEN_N, A, D and SLP from 0.5 ns after a rising edge, and they must then hold until the next rising edge, which is the input timing that the sequencer's flow constrains. Q is valid within the read's own frame and holds until the next read decides.
 
-The access time is measured in macro_pattern from the rising edge S to Q at half supply, on the extracted slice, with the sequencer in co-simulation and each of its outputs delayed by its own clock-to-output from the routed netlist at ss_cold.
+The access time is measured in macro_pattern from the rising edge S to Q at half supply, on the extracted slice, with each Q loaded by 15 fF and an inverter of a 1 um pfet and a 0.5 um nfet, and with the sequencer in co-simulation and every output delayed 1.4 ns after the clock, above the routed sequencer's slowest output at ss_cold.
 
 .. list-table::
    :header-rows: 1

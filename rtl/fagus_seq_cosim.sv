@@ -9,9 +9,8 @@ module fagus_seq_cosim (
     output logic [19:0] phases
 );
 
-    // Every output lags the clock by 1.4 ns, the kit clock buffer, flip-flop
-    // and output buffer at ss_n40C_1v60. The same figure is used at every
-    // corner until the routed netlist is simulated.
+    // Every output lags the clock by 1.4 ns at every corner, above the
+    // slowest output of the routed sequencer in seq_power at ss_cold.
     localparam realtime CLOCK_TO_OUT = 1.4ns;
 
     logic [19:0] early;
