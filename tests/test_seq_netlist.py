@@ -21,10 +21,32 @@ X0 VGND D Q VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 XR0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u
 .ends
 """
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "fagus_seq"
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 _000_
+*2 open
+*3 net1
+
+*D_NET *1 0.00150
+*CONN
+*END
+
+*D_NET *2 0.00200
+*CONN
+*END
+
+*D_NET a[2] 0.00050
+*CONN
+*END
+"""
 
 
 def netlist():
-    spef = bench.read_spef((CASES / "seq_routed_small.spef").read_text())
+    spef = bench.read_spef(SPEF)
     return bench.routed_netlist((CASES / "seq_routed_small.v").read_text(), KIT, spef)
 
 
